@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := ota_ab gain_core bias_gen ctrl_port trim_dac
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+TYPICAL := function gainlaw thd noise bandwidth headroom power loop_vtoi loop_tia loop_bias loop_ctrl startup feedthrough
+
+.PHONY: all netlists test typical signoff slope oppoint clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, so each run gets one inside build/
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem build/xschem_home/.xschem
+	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+test:
+	tclsh tests/run.tcl
+
+# every bench of the whole VCA at the typical corner, one after the other
+typical: netlists
+	@for bench in $(TYPICAL); do signoff sim signoff/caplog.toml $$bench --corner tt || exit 1; done
+
+signoff: netlists
+	signoff run signoff/caplog.toml
+
+# slope factor of one core nfet and pfet against current at -40, 27 and 85 C
+slope: build/xschem/gain_core.spice
+	@mkdir -p build/slope
+	@printf "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nsetcs sourcepath = ( \$$sourcepath '$(CURDIR)' )\n" > build/slope/.spiceinit
+	cd build/slope && ngspice -b $(CURDIR)/benches/slope_factor.sp > slope.log 2>&1
+	@grep -q '^-40 C' build/slope/slope.log || { echo "slope sweep failed, see build/slope/slope.log"; exit 1; }
+	@grep '|' build/slope/slope.log
+
+oppoint: netlists
+	tclsh scripts/doc/oppoint.tcl
+
+clean:
+	rm -rf build

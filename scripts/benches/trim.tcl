@@ -1,0 +1,121 @@
+# symmetry-trim search and THD of one mismatch sample, a command bench
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root scripts lib]
+package require caplog::raw
+package require caplog::measure
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "$name is not set"
+        exit 1
+    }
+}
+set run $env(SIGNOFF_DIR)
+cd $run
+
+# mid-code first, so that a tie keeps no correction
+set codes {8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15}
+set step 0.25
+
+proc write_deck {name control} {
+    global env root
+    set channel [open $name.sp w]
+    puts $channel "caplog symmetry trim, $name"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel ".include [file join $root spice caplog.spice]"
+    puts $channel ".include [file join $root benches fixture.spice]"
+    puts $channel "vsupply vdd 0 {vdd}\nvground vss 0 0"
+    puts $channel "xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss caplog"
+    puts $channel ".control\nset num_threads=1\nset appendwrite\nsave v(vin) v(vout)"
+    puts $channel $control
+    puts $channel ".endc\n.end"
+    close $channel
+}
+
+proc simulate {name} {
+    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
+        puts stderr "ngspice failed on $name: $message"
+        exit 1
+    }
+    set channel [open $name.log]
+    set log [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Error|error:|Timestep too small|singular matrix).*$} $log line]} {
+        puts stderr "ngspice reported a problem in $name: $line"
+        exit 1
+    }
+}
+
+proc code_lines {code} {
+    set lines {}
+    foreach bit {3 2 1 0} {
+        lappend lines "alterparam trim$bit=[expr {($code >> $bit) & 1}]"
+    }
+    return [join $lines "\n"]
+}
+
+proc symmetry_lines {file} {
+    global step
+    set lines {}
+    foreach offset [list 0 $step -$step] {
+        lappend lines "alterparam vin_offset=$offset" "reset" "op" "write $file v(vin) v(vout)"
+    }
+    return [join $lines "\n"]
+}
+
+# even part of the dc transfer at 0 dB for each code
+proc symmetry {plots} {
+    set result {}
+    foreach {zero plus minus} $plots {
+        lappend result [expr {[raw::vector $plus v(vout)] + [raw::vector $minus v(vout)] - 2.0 * [raw::vector $zero v(vout)]}]
+    }
+    return $result
+}
+
+set control {}
+foreach code $codes {
+    lappend control [code_lines $code] [symmetry_lines trim_search.raw]
+}
+file delete -force trim_search.raw
+write_deck trim_search [join $control "\n"]
+simulate trim_search
+set plots [raw::read trim_search.raw]
+if {[llength $plots] != 3 * [llength $codes]} {
+    puts stderr "expected [expr {3 * [llength $codes]}] operating points, found [llength $plots]"
+    exit 1
+}
+set errors [symmetry $plots]
+set magnitudes {}
+foreach error $errors {
+    lappend magnitudes [expr {abs($error)}]
+}
+lassign [meas::worst min $magnitudes] smallest index
+set chosen [lindex $codes $index]
+
+# THD at the chosen code and at mid-code, in one run; its first operating
+# points repeat the search at the chosen code, to show that the mismatch
+# draw is the same as in the search run
+set tone "alterparam vin_offset=0\nalterparam vin_peak=0.25\nreset\ntran 1u 6m 0 1u\nwrite TONE v(vin) v(vout)\nalterparam vin_peak=0"
+set control [list [code_lines $chosen] [symmetry_lines trim_check.raw] [string map {TONE trim_tone_chosen.raw} $tone]]
+lappend control [code_lines 8] [string map {TONE trim_tone_mid.raw} $tone]
+file delete -force trim_check.raw trim_tone_chosen.raw trim_tone_mid.raw
+write_deck trim_thd [join $control "\n"]
+simulate trim_thd
+set check [lindex [symmetry [raw::read trim_check.raw]] 0]
+if {abs($check - [lindex $errors $index]) > 1e-6 + 1e-3 * abs($check)} {
+    puts stderr "the second run does not repeat the search: $check against [lindex $errors $index]"
+    exit 1
+}
+
+set results {}
+foreach file {trim_tone_chosen.raw trim_tone_mid.raw} {
+    set plot [lindex [raw::read $file] 0]
+    lappend results [meas::thd [raw::vector $plot time] [raw::vector $plot v(vout)] 1e3 4 10]
+}
+puts [format "trim_code = %d" $chosen]
+puts [format "symmetry_mid_mv = %.6g" [expr {1e3 * [lindex $errors 0]}]]
+puts [format "symmetry_trimmed_mv = %.6g" [expr {1e3 * [lindex $errors $index]}]]
+puts [format "thd_trimmed_pct = %.6g" [lindex $results 0]]
+puts [format "thd_untrimmed_pct = %.6g" [lindex $results 1]]

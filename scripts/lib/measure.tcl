@@ -1,0 +1,323 @@
+# measurements on simulated waveforms and sweeps
+
+namespace eval ::meas {
+    variable pi [expr {acos(-1.0)}]
+}
+
+proc ::meas::Require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error "meas: $message"
+    }
+}
+
+# harmonic amplitudes of a waveform over the last whole periods
+# the waveform is taken as piecewise linear between samples, and each
+# segment is integrated exactly, so uneven time steps need no resampling
+proc ::meas::harmonics {times values frequency periods count} {
+    variable pi
+    Require {[llength $times] == [llength $values]} "times and values differ in length"
+    Require {[llength $times] >= 3} "too few samples"
+    Require {$frequency > 0 && $periods > 0 && $count >= 1} "bad fourier settings"
+    set stop [lindex $times end]
+    set window [expr {double($periods) / $frequency}]
+    set start [expr {$stop - $window}]
+    Require {$start >= [lindex $times 0] - 1e-15 * $window} "waveform shorter than $periods periods"
+
+    set amplitudes {}
+    for {set harmonic 1} {$harmonic <= $count} {incr harmonic} {
+        set omega [expr {2.0 * $pi * $frequency * $harmonic}]
+        set cosine 0.0
+        set sine 0.0
+        for {set index 1} {$index < [llength $times]} {incr index} {
+            set t0 [lindex $times [expr {$index - 1}]]
+            set t1 [lindex $times $index]
+            if {$t1 <= $start || $t1 <= $t0} {
+                continue
+            }
+            set v0 [lindex $values [expr {$index - 1}]]
+            set v1 [lindex $values $index]
+            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+            if {$t0 < $start} {
+                set v0 [expr {$v0 + $slope * ($start - $t0)}]
+                set t0 $start
+            }
+            set cosine [expr {$cosine + [CosineSegment $omega $t0 $t1 $v0 $v1 $slope]}]
+            set sine [expr {$sine + [SineSegment $omega $t0 $t1 $v0 $v1 $slope]}]
+        }
+        set a [expr {2.0 * $cosine / $window}]
+        set b [expr {2.0 * $sine / $window}]
+        lappend amplitudes [expr {hypot($a, $b)}]
+    }
+    return $amplitudes
+}
+
+proc ::meas::CosineSegment {omega t0 t1 v0 v1 slope} {
+    set upper [expr {$v1 * sin($omega * $t1) / $omega + $slope * cos($omega * $t1) / ($omega * $omega)}]
+    set lower [expr {$v0 * sin($omega * $t0) / $omega + $slope * cos($omega * $t0) / ($omega * $omega)}]
+    return [expr {$upper - $lower}]
+}
+
+proc ::meas::SineSegment {omega t0 t1 v0 v1 slope} {
+    set upper [expr {-$v1 * cos($omega * $t1) / $omega + $slope * sin($omega * $t1) / ($omega * $omega)}]
+    set lower [expr {-$v0 * cos($omega * $t0) / $omega + $slope * sin($omega * $t0) / ($omega * $omega)}]
+    return [expr {$upper - $lower}]
+}
+
+# total harmonic distortion in percent, harmonics 2 to count
+proc ::meas::thd {times values frequency periods {count 10}} {
+    set amplitudes [harmonics $times $values $frequency $periods $count]
+    set fundamental [lindex $amplitudes 0]
+    Require {$fundamental > 0} "no fundamental"
+    set sum 0.0
+    foreach amplitude [lrange $amplitudes 1 end] {
+        set sum [expr {$sum + $amplitude * $amplitude}]
+    }
+    return [expr {100.0 * sqrt($sum) / $fundamental}]
+}
+
+# phase of the fundamental of a waveform against a reference waveform, in degrees
+proc ::meas::phase {times values reference frequency periods} {
+    variable pi
+    set result {}
+    foreach wave [list $values $reference] {
+        set omega [expr {2.0 * $pi * $frequency}]
+        set stop [lindex $times end]
+        set start [expr {$stop - double($periods) / $frequency}]
+        set cosine 0.0
+        set sine 0.0
+        for {set index 1} {$index < [llength $times]} {incr index} {
+            set t0 [lindex $times [expr {$index - 1}]]
+            set t1 [lindex $times $index]
+            if {$t1 <= $start || $t1 <= $t0} {
+                continue
+            }
+            set v0 [lindex $wave [expr {$index - 1}]]
+            set v1 [lindex $wave $index]
+            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+            if {$t0 < $start} {
+                set v0 [expr {$v0 + $slope * ($start - $t0)}]
+                set t0 $start
+            }
+            set cosine [expr {$cosine + [CosineSegment $omega $t0 $t1 $v0 $v1 $slope]}]
+            set sine [expr {$sine + [SineSegment $omega $t0 $t1 $v0 $v1 $slope]}]
+        }
+        lappend result [expr {atan2($cosine, $sine)}]
+    }
+    set difference [expr {([lindex $result 0] - [lindex $result 1]) * 180.0 / $pi}]
+    while {$difference > 180.0} { set difference [expr {$difference - 360.0}] }
+    while {$difference <= -180.0} { set difference [expr {$difference + 360.0}] }
+    return $difference
+}
+
+# least-squares line through points, returns slope and intercept
+proc ::meas::line {xs ys} {
+    Require {[llength $xs] == [llength $ys]} "x and y differ in length"
+    set count [llength $xs]
+    Require {$count >= 2} "a line needs two points"
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    Require {abs($denominator) > 0} "all x are equal"
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    return [list $slope $intercept]
+}
+
+# best-fit dB-per-volt line over the points whose gain lies in low..high,
+# returns slope, intercept, largest departure and the number of points used
+proc ::meas::gainlaw {controls gains low high} {
+    Require {[llength $controls] == [llength $gains]} "controls and gains differ in length"
+    set xs {}
+    set ys {}
+    foreach x $controls y $gains {
+        if {$y >= $low && $y <= $high} {
+            lappend xs $x
+            lappend ys $y
+        }
+    }
+    Require {[llength $xs] >= 3} "fewer than three points between $low and $high dB"
+    lassign [line $xs $ys] slope intercept
+    set departure 0.0
+    foreach x $xs y $ys {
+        set error [expr {abs($y - ($slope * $x + $intercept))}]
+        if {$error > $departure} {
+            set departure $error
+        }
+    }
+    return [list $slope $intercept $departure [llength $xs]]
+}
+
+# control value where the line reaches a gain
+proc ::meas::control_for {slope intercept gain} {
+    Require {$slope != 0} "flat gain law"
+    return [expr {($gain - $intercept) / $slope}]
+}
+
+# incremental gain between two points of a DC transfer
+proc ::meas::halfgain {in1 out1 in2 out2} {
+    Require {$in1 != $in2} "half-gain needs two different inputs"
+    return [expr {double($out2 - $out1) / ($in2 - $in1)}]
+}
+
+# split of the two half-gains in dB, positive when the N half is larger
+proc ::meas::split_db {gain_n gain_p} {
+    Require {$gain_n > 0 && $gain_p > 0} "half-gains must be positive"
+    return [expr {20.0 * log10(double($gain_n) / $gain_p)}]
+}
+
+# worst of a list: mode max, min or absmax; returns value and index
+proc ::meas::worst {mode values} {
+    Require {[llength $values] > 0} "nothing to pick from"
+    set best_index 0
+    set best [lindex $values 0]
+    set index 0
+    foreach value $values {
+        Require {[string is double -strict $value]} "not a number: '$value'"
+        switch -- $mode {
+            max { set better [expr {$value > $best}] }
+            min { set better [expr {$value < $best}] }
+            absmax { set better [expr {abs($value) > abs($best)}] }
+            default { error "meas: unknown mode '$mode'" }
+        }
+        if {$better} {
+            set best $value
+            set best_index $index
+        }
+        incr index
+    }
+    return [list $best $best_index]
+}
+
+# first x where y crosses level, interpolated linearly
+proc ::meas::crossing {xs ys level} {
+    Require {[llength $xs] == [llength $ys] && [llength $xs] >= 2} "bad crossing data"
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set y0 [expr {[lindex $ys [expr {$index - 1}]] - $level}]
+        set y1 [expr {[lindex $ys $index] - $level}]
+        if {$y0 == 0} {
+            return [lindex $xs [expr {$index - 1}]]
+        }
+        if {($y0 < 0) != ($y1 < 0) || $y1 == 0} {
+            set x0 [lindex $xs [expr {$index - 1}]]
+            set x1 [lindex $xs $index]
+            return [expr {$x0 + ($x1 - $x0) * $y0 / ($y0 - $y1)}]
+        }
+    }
+    error "meas: no crossing of $level"
+}
+
+# phase margin of a return ratio given as {re im} pairs against frequency
+proc ::meas::phase_margin {frequencies ratios} {
+    variable pi
+    Require {[llength $frequencies] == [llength $ratios] && [llength $ratios] >= 2} "bad loop data"
+    set magnitudes {}
+    set phases {}
+    set previous 0.0
+    set offset 0.0
+    foreach ratio $ratios {
+        lassign $ratio re im
+        lappend magnitudes [expr {20.0 * log10(hypot($re, $im))}]
+        set angle [expr {atan2($im, $re) * 180.0 / $pi + $offset}]
+        if {[llength $phases] > 0} {
+            while {$angle - $previous > 180.0} { set angle [expr {$angle - 360.0}]; set offset [expr {$offset - 360.0}] }
+            while {$angle - $previous < -180.0} { set angle [expr {$angle + 360.0}]; set offset [expr {$offset + 360.0}] }
+        }
+        lappend phases $angle
+        set previous $angle
+    }
+    Require {[lindex $magnitudes 0] > 0} "loop gain below unity at the lowest frequency"
+    set logs {}
+    foreach frequency $frequencies {
+        lappend logs [expr {log10($frequency)}]
+    }
+    set crossover [crossing $logs $magnitudes 0.0]
+    set phase [Interpolate $logs $phases $crossover]
+    return [list [expr {180.0 + $phase}] [expr {pow(10.0, $crossover)}]]
+}
+
+proc ::meas::Interpolate {xs ys x} {
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set x0 [lindex $xs [expr {$index - 1}]]
+        set x1 [lindex $xs $index]
+        if {($x >= $x0 && $x <= $x1) || ($x <= $x0 && $x >= $x1)} {
+            if {$x1 == $x0} {
+                return [lindex $ys $index]
+            }
+            set y0 [lindex $ys [expr {$index - 1}]]
+            set y1 [lindex $ys $index]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "meas: $x outside the data"
+}
+
+# value of y at x, interpolated, x inside the data
+proc ::meas::at {xs ys x} {
+    return [Interpolate $xs $ys $x]
+}
+
+# largest departure in dB from the gain at a reference frequency, over low..high
+proc ::meas::flatness {frequencies gains reference low high} {
+    set logs {}
+    foreach frequency $frequencies {
+        lappend logs [expr {log10($frequency)}]
+    }
+    Require {[lindex $frequencies 0] <= $low && [lindex $frequencies end] >= $high} "sweep does not cover $low to $high Hz"
+    set gain_reference [Interpolate $logs $gains [expr {log10($reference)}]]
+    set worst [expr {abs([Interpolate $logs $gains [expr {log10($low)}]] - $gain_reference)}]
+    set edge [expr {abs([Interpolate $logs $gains [expr {log10($high)}]] - $gain_reference)}]
+    if {$edge > $worst} { set worst $edge }
+    foreach frequency $frequencies gain $gains {
+        if {$frequency >= $low && $frequency <= $high} {
+            set departure [expr {abs($gain - $gain_reference)}]
+            if {$departure > $worst} { set worst $departure }
+        }
+    }
+    return $worst
+}
+
+# rms of a noise density (per root hertz) over low..high, trapezoids in frequency
+proc ::meas::noise_rms {frequencies densities low high} {
+    Require {[llength $frequencies] == [llength $densities] && [llength $frequencies] >= 2} "bad noise data"
+    Require {[lindex $frequencies 0] <= $low && [lindex $frequencies end] >= $high} "noise sweep does not cover $low to $high Hz"
+    set points {}
+    lappend points [list $low [Interpolate $frequencies $densities $low]]
+    foreach frequency $frequencies density $densities {
+        if {$frequency > $low && $frequency < $high} {
+            lappend points [list $frequency $density]
+        }
+    }
+    lappend points [list $high [Interpolate $frequencies $densities $high]]
+    set sum 0.0
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] f0 d0
+        lassign [lindex $points $index] f1 d1
+        set sum [expr {$sum + 0.5 * ($d0 * $d0 + $d1 * $d1) * ($f1 - $f0)}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# time after start from which the waveform stays within tolerance (a fraction) of final
+proc ::meas::settle {times values final tolerance start} {
+    Require {[llength $times] == [llength $values] && [llength $times] >= 2} "bad settling data"
+    set band [expr {abs($final) * $tolerance}]
+    Require {$band > 0} "settling band is zero"
+    Require {abs([lindex $values end] - $final) <= $band} "waveform never settles"
+    set last $start
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        if {abs($value - $final) > $band} {
+            set last $time
+        }
+    }
+    return [expr {$last - $start}]
+}
+
+package provide caplog::measure 1.0

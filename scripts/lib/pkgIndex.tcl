@@ -1,0 +1,2 @@
+package ifneeded caplog::raw 1.0 [list source [file join $dir raw.tcl]]
+package ifneeded caplog::measure 1.0 [list source [file join $dir measure.tcl]]

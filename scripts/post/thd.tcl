@@ -1,0 +1,10 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set plot [lindex [plots thd.raw] 0]
+set times [raw::vector $plot time]
+set output [raw::vector $plot v(vout)]
+set amplitudes [meas::harmonics $times $output 1e3 4 10]
+figure thd_pct [meas::thd $times $output 1e3 4 10]
+figure out_vpp [expr {2.0 * [lindex $amplitudes 0]}]
+figure h2_pct [expr {100.0 * [lindex $amplitudes 1] / [lindex $amplitudes 0]}]
+figure h3_pct [expr {100.0 * [lindex $amplitudes 2] / [lindex $amplitudes 0]}]

@@ -1,0 +1,17 @@
+.include vtoi.spice
+.include tia.spice
+
+.subckt caplog VIN VOUT VMID VC VCREF TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+xopen VIN VOUT VMID VC VCREF TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS sjin sjin sjout sjout caplog_open
+.ends caplog
+
+* both summing junctions come out twice so that the stability benches can
+* open OA1's and OA2's loops at their inverting inputs; caplog ties them
+.subckt caplog_open VIN VOUT VMID VC VCREF TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS SJIN SENSEIN SJOUT SENSEOUT
+xvtoi VIN VMID SJIN SENSEIN EN IB1 VDD VSS vtoi
+xcore SJIN SJOUT EN EP GN1 GN2 GP1 GPB VDD VSS gain_core
+xtia SJOUT SENSEOUT VMID VOUT IB2 VDD VSS tia
+xbias EP EN GNB GPB IB1 IB2 IBC IU VDD VSS bias_gen
+xctrl VC VCREF GNB GN2 GPB GP1 IBC VDD VSS ctrl_port
+xtrim TRIM3 TRIM2 TRIM1 TRIM0 IU GNB GN1 VDD VSS trim_dac
+.ends caplog_open

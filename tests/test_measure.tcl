@@ -1,0 +1,138 @@
+package require caplog::raw
+package require caplog::measure
+
+set tone [lindex [raw::read [file join $cases sine_h2.ascii]] 0]
+
+case thd_known_harmonics {
+    set value [meas::thd [raw::vector $tone time] [raw::vector $tone v(out)] 1e3 4 10]
+    near $value [expr {100.0 * hypot(0.00075, 0.00025) / 0.25}] 0.002 "thd"
+}
+
+case thd_second_harmonic_alone {
+    set amplitudes [meas::harmonics [raw::vector $tone time] [raw::vector $tone v(out)] 1e3 4 3]
+    near [lindex $amplitudes 0] 0.25 5e-5 "fundamental"
+    near [lindex $amplitudes 1] 0.00075 5e-6 "second harmonic"
+    near [lindex $amplitudes 2] 0.00025 5e-6 "third harmonic"
+}
+
+case thd_window_too_long_fails {
+    fails {meas::thd [raw::vector $tone time] [raw::vector $tone v(out)] 1e3 6 10} "meas:*shorter*"
+}
+
+case phase_of_fundamental {
+    set value [meas::phase [raw::vector $tone time] [raw::vector $tone v(out)] [raw::vector $tone v(in)] 1e3 4]
+    near $value [expr {0.5 * 180.0 / acos(-1.0)}] 0.05 "phase"
+}
+
+case gainlaw_rising_slope {
+    set controls {}
+    set gains {}
+    foreach x {-0.75 -0.6 -0.45 -0.3 -0.15 0.0 0.15 0.3 0.45 0.6 0.75} {
+        lappend controls $x
+        lappend gains [expr {40.0 * $x + 2.0 * $x * $x}]
+    }
+    lassign [meas::gainlaw $controls $gains -20 20] slope intercept departure count
+    if {$count != 7} { error "used $count points" }
+    set mean_square [expr {(2 * 0.2025 + 2 * 0.09 + 2 * 0.0225) / 7.0}]
+    near $slope 40.0 1e-9 "slope"
+    near $intercept [expr {2.0 * $mean_square}] 1e-9 "intercept"
+    near $departure [expr {2.0 * (0.2025 - $mean_square)}] 1e-9 "departure"
+}
+
+case gainlaw_falling_slope {
+    set controls {-0.5 -0.25 0.0 0.25 0.5}
+    set gains {20.0 10.0 0.3 -10.0 -20.0}
+    lassign [meas::gainlaw $controls $gains -20 20] slope intercept departure count
+    near $slope -40.0 1e-9 "slope"
+    near $intercept 0.06 1e-9 "intercept"
+    near $departure 0.24 1e-9 "departure"
+}
+
+case gainlaw_too_few_points_fails {
+    fails {meas::gainlaw {0 1 2} {0 30 60} -20 20} "meas: fewer than three*"
+}
+
+case control_for_gain {
+    near [meas::control_for 40.0 0.5 20.0] 0.4875 1e-12 "control"
+}
+
+case halfgain_and_split {
+    set gn [meas::halfgain 0.02 0.205 0.05 0.505]
+    set gp [meas::halfgain -0.02 -0.19 -0.05 -0.46]
+    near $gn 10.0 1e-9 "n half"
+    near $gp 9.0 1e-9 "p half"
+    near [meas::split_db $gn $gp] [expr {20.0 * log10(10.0 / 9.0)}] 1e-9 "split"
+    near [meas::split_db $gp $gn] [expr {-20.0 * log10(10.0 / 9.0)}] 1e-9 "split reversed"
+}
+
+case worst_both_orders {
+    foreach {mode values value} {max {0.2 0.9 0.4} 0.9 min {0.2 0.9 -0.4} -0.4 absmax {0.3 -0.7 0.5} -0.7} {
+        lassign [meas::worst $mode $values] forward index
+        lassign [meas::worst $mode [lreverse $values]] backward rindex
+        near $forward $value 0 "$mode forward"
+        near $backward $value 0 "$mode backward"
+        if {$index != [lsearch -exact $values $value] || $rindex != [lsearch -exact [lreverse $values] $value]} {
+            error "$mode picked the wrong index"
+        }
+    }
+}
+
+case worst_rejects_text {
+    fails {meas::worst max {0.1 nan? 0.3}} "meas: not a number*"
+}
+
+case phase_margin_two_poles {
+    set plot [lindex [raw::read [file join $cases loop.ascii]] 0]
+    lassign [meas::phase_margin [raw::real [raw::vector $plot frequency]] [raw::vector $plot loop]] margin crossover
+    set low 1e3
+    set high 1e6
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {1000.0 / hypot(1.0, $middle / 100.0) / hypot(1.0, $middle / 1e5)}]
+        if {$magnitude > 1.0} { set low $middle } else { set high $middle }
+    }
+    set exact [expr {180.0 - (atan($low / 100.0) + atan($low / 1e5)) * 180.0 / acos(-1.0)}]
+    near $margin $exact 0.5 "phase margin"
+    near [expr {log10($crossover)}] [expr {log10($low)}] 0.01 "crossover"
+}
+
+case phase_margin_no_crossover_fails {
+    fails {meas::phase_margin {1 10 100} {{0.5 0} {0.4 -0.1} {0.3 -0.2}}} "meas:*below unity*"
+}
+
+case flatness_single_pole {
+    set frequencies {}
+    set gains {}
+    for {set index 0} {$index <= 60} {incr index} {
+        set frequency [expr {pow(10.0, $index * 0.1)}]
+        lappend frequencies $frequency
+        lappend gains [expr {20.0 - 10.0 * log10(1.0 + pow($frequency / 40e3, 2))}]
+    }
+    set exact [expr {10.0 * log10(1.0 + pow(20e3 / 40e3, 2)) - 10.0 * log10(1.0 + pow(1e3 / 40e3, 2))}]
+    near [meas::flatness $frequencies $gains 1e3 20 20e3] $exact 0.02 "flatness"
+}
+
+case noise_rms_flat {
+    set frequencies {10 100 1000 10000 100000}
+    set densities {10e-9 10e-9 10e-9 10e-9 10e-9}
+    near [meas::noise_rms $frequencies $densities 20 20e3] [expr {10e-9 * sqrt(19980.0)}] 1e-12 "rms"
+}
+
+case noise_rms_short_sweep_fails {
+    fails {meas::noise_rms {100 1000} {1e-9 1e-9} 20 20e3} "meas: noise sweep*"
+}
+
+case settle_exponential {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {$index * 1e-7}]
+        lappend times $time
+        lappend values [expr {$time < 1e-5 ? 0.0 : 50e-6 * (1.0 - exp(-($time - 1e-5) / 2e-5))}]
+    }
+    near [meas::settle $times $values 50e-6 0.05 1e-5] [expr {2e-5 * log(20.0)}] 2e-7 "settling time"
+}
+
+case settle_never_fails {
+    fails {meas::settle {0 1 2} {0 0.5 0.7} 1.0 0.05 0} "meas: waveform never settles"
+}
