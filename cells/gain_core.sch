@@ -52,16 +52,19 @@ C {lab_pin.sym} 320 -80 0 1 {name=l13 lab=SJOUT}
 C {lab_pin.sym} 280 -50 0 0 {name=l14 lab=GN2}
 C {lab_pin.sym} 320 -50 0 1 {name=l15 lab=EN}
 C {lab_pin.sym} 320 -20 0 1 {name=l16 lab=EN}
-T {wells} 600 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/diode.sym} 600 -250 0 0 {name=D1 model=model__parasitic__diode_pd2nw area=1900 perim=180 spiceprefix=X}
+T {well junctions, the kit's diodes without series resistance} 600 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/diode.sym} 600 -250 0 0 {name=D1 model=caplog_junction_pd2nw area=1900 perim=180 spiceprefix=X
+format="@spiceprefix@name @pinlist @model area=@area perim=@perim"}
 T {n-well of MP1, MP2 to substrate} 620 -280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -280 0 1 {name=l17 lab=EP}
 C {lab_pin.sym} 600 -220 0 1 {name=l18 lab=VSS}
-C {sky130_fd_pr/diode.sym} 600 -50 0 0 {name=D2 model=model__parasitic__diode_pw2dn area=1000 perim=130 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 600 -50 0 0 {name=D2 model=caplog_junction_pw2dn area=1000 perim=130 spiceprefix=X
+format="@spiceprefix@name @pinlist @model area=@area perim=@perim"}
 T {p-well of MN1, MN2 to deep n-well} 620 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -80 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 600 -20 0 1 {name=l20 lab=EN}
-C {sky130_fd_pr/diode.sym} 600 100 0 0 {name=D3 model=model__parasitic__diode_ps2dn area=1400 perim=150 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 600 100 0 0 {name=D3 model=caplog_junction_ps2dn area=1400 perim=150 spiceprefix=X
+format="@spiceprefix@name @pinlist @model area=@area perim=@perim"}
 T {deep n-well, tied to VDD, to substrate} 620 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 70 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 600 130 0 1 {name=l22 lab=VSS}

@@ -136,3 +136,23 @@ case settle_exponential {
 case settle_never_fails {
     fails {meas::settle {0 1 2} {0 0.5 0.7} 1.0 0.05 0} "meas: waveform never settles"
 }
+
+# a loop T broken at a node whose two sides have impedances z1 and z2:
+# Tv = T (1 + z1/z2) + z1/z2 and Ti = T (1 + z2/z1) + z2/z1
+case middlebrook_recovers_loop {
+    foreach loop {{100.0 0.0} {0.8 -1.3} {-0.2 0.05}} ratio {{0.5 0.1} {2.0 -3.0} {0.01 0.0}} {
+        set inverse [meas::cdiv {1.0 0.0} $ratio]
+        set tv [meas::cadd [meas::cmul $loop [meas::cadd {1.0 0.0} $ratio]] $ratio]
+        set ti [meas::cadd [meas::cmul $loop [meas::cadd {1.0 0.0} $inverse]] $inverse]
+        lassign [meas::middlebrook $tv $ti] re im
+        near $re [lindex $loop 0] 1e-9 "real part"
+        near $im [lindex $loop 1] 1e-9 "imaginary part"
+    }
+}
+
+case middlebrook_voltage_alone_differs {
+    set loop {10.0 -10.0}
+    set ratio {0.5 0.0}
+    set tv [meas::cadd [meas::cmul $loop [meas::cadd {1.0 0.0} $ratio]] $ratio]
+    if {abs([lindex $tv 0] - 10.0) < 1.0} { error "the voltage ratio alone should be off by half" }
+}

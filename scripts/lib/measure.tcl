@@ -320,4 +320,31 @@ proc ::meas::settle {times values final tolerance start} {
     return [expr {$last - $start}]
 }
 
+# complex numbers as {re im} pairs
+proc ::meas::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    Require {$d > 0} "division by zero"
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+proc ::meas::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+proc ::meas::cadd {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+# loop gain from a voltage-injection ratio and a current-injection ratio,
+# by Middlebrook's method: T = (Tv Ti - 1) / (Tv + Ti + 2)
+proc ::meas::middlebrook {voltage_ratio current_ratio} {
+    set numerator [cadd [cmul $voltage_ratio $current_ratio] {-1.0 0.0}]
+    set denominator [cadd [cadd $voltage_ratio $current_ratio] {2.0 0.0}]
+    return [cdiv $numerator $denominator]
+}
+
 package provide caplog::measure 1.0

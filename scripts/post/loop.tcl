@@ -1,18 +1,24 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# arguments: raw file, returned node, injected node, for one or more loops
+# arguments, one group for each loop: raw file, returned node, injected node,
+# injection source. Each case of a loop is two plots, a voltage injection by
+# the source and then a current injection into the injected node, combined by
+# Middlebrook's method, since the injected node is a gate with capacitance.
 set margins {}
-foreach {file returned injected} $argv {
+foreach {file returned injected source} $argv {
+    set cases [plots $file]
+    if {[llength $cases] == 0 || [llength $cases] % 2} {
+        error "$file holds [llength $cases] plots, not pairs"
+    }
     set index 0
-    foreach plot [plots $file] {
+    foreach {voltage current} $cases {
         set ratios {}
-        foreach back [raw::vector $plot v($returned)] forward [raw::vector $plot v($injected)] {
-            lassign $back back_re back_im
-            lassign $forward forward_re forward_im
-            set denominator [expr {$forward_re * $forward_re + $forward_im * $forward_im}]
-            lappend ratios [list [expr {-($back_re * $forward_re + $back_im * $forward_im) / $denominator}] [expr {-($back_im * $forward_re - $back_re * $forward_im) / $denominator}]]
+        foreach back [raw::vector $voltage v($returned)] forward [raw::vector $voltage v($injected)] branch [raw::vector $current i($source)] {
+            set tv [meas::cdiv [meas::cmul {-1.0 0.0} $back] $forward]
+            set ti [meas::cdiv $branch [meas::cadd {1.0 0.0} [meas::cmul {-1.0 0.0} $branch]]]
+            lappend ratios [meas::middlebrook $tv $ti]
         }
-        lassign [meas::phase_margin [raw::real [raw::vector $plot frequency]] $ratios] margin crossover
+        lassign [meas::phase_margin [raw::real [raw::vector $voltage frequency]] $ratios] margin crossover
         puts [format "%s case %d: phase margin %.1f deg at %.4g Hz" $file $index $margin $crossover]
         lappend margins $margin
         incr index

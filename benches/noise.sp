@@ -1,0 +1,85 @@
+caplog output noise at 0 dB gain, with the blocks of its budget
+.include spice/caplog.spice
+.include benches/fixture.spice
+.param standby_n=250n standby_p=250n
+vsupply vdd 0 {vdd}
+vground vss 0 0
+xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss caplog
+btemperature temperature 0 v=temper
+
+* output amplifier alone as a follower, R_OUT carrying no current
+vamp_in amp_in 0 dc {vdd/2} ac 1
+iamp_bias vdd amp_bias 1u
+xamp amp_sj amp_sj amp_in amp_out amp_bias vdd vss tia
+ramp_load amp_out amp_in 10k
+camp_load amp_out 0 50p
+
+* one core nfet and one core pfet at the standby current, drain current read by a ccvs
+* each gate copies a diode-connected twin through a filter far below the band
+in_reference 0 n_reference {standby_n}
+xn_reference n_reference vss vss vdd n_reference vss vdd vdd vdd vss gain_core
+rn_filter n_reference n_filtered 1g
+cn_filter n_filtered 0 1
+en_gate n_gate 0 n_filtered 0 1
+vn_drain n_drain 0 {vdd/2}
+hn_sense n_sense 0 vn_drain 1
+xn_device n_drain vss vss vdd n_gate vss vdd vdd vdd vss gain_core
+ip_reference p_reference 0 {standby_p}
+xp_reference p_reference vss vss vdd vss vss p_reference vdd vdd vss gain_core
+rp_filter p_reference p_filtered 1g
+cp_filter p_filtered 0 1
+ep_gate p_gate 0 p_filtered 0 1
+vp_drain p_drain 0 {vdd/2}
+hp_sense p_sense 0 vp_drain 1
+xp_device p_drain vss vss vdd vss vss p_gate vdd vdd vss gain_core
+
+.control
+set num_threads=1
+
+* operating point of the core and the value of R_IN
+alterparam vin_offset=0.1
+reset
+op
+let rin_current = (v(vin_sys) - v(vin))/1k
+let rin_value = (v(vin) - v(xdut.xopen.sjin))/rin_current
+set rin_value = "$&rin_value"
+alterparam vin_offset=0
+reset
+op
+let in1 = @m.xdut.xopen.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+let ip1 = -@m.xdut.xopen.xcore.xmp1.msky130_fd_pr__pfet_01v8[id]
+let in2 = @m.xdut.xopen.xcore.xmn2.msky130_fd_pr__nfet_01v8[id]
+let ip2 = -@m.xdut.xopen.xcore.xmp2.msky130_fd_pr__pfet_01v8[id]
+echo "rin_ohm = $rin_value"
+echo "core_mn1_a = $&in1"
+echo "core_mp1_a = $&ip1"
+echo "core_mn2_a = $&in2"
+echo "core_mp2_a = $&ip2"
+let temperature_now = v(temperature)
+echo "temperature_c = $&temperature_now"
+set standby_n = "$&in1"
+set standby_p = "$&ip1"
+alterparam standby_n=$standby_n
+alterparam standby_p=$standby_p
+reset
+
+ac lin 1 1k 1k
+let gain = mag(v(vout)/v(vin))
+echo "gain_1k = $&gain"
+
+* the default sparse solver, since KLU breaks .noise
+* each noise analysis leaves its spectra in the odd-numbered plot
+noise v(vout) vin_source dec 20 1 100k 1
+noise v(amp_out) vamp_in dec 20 1 100k 1
+noise v(n_sense) vamp_in dec 20 1 100k 1
+noise v(p_sense) vamp_in dec 20 1 100k 1
+setplot noise1
+write noise_vca.raw
+setplot noise3
+write noise_amplifier.raw
+setplot noise5
+write noise_nfet.raw
+setplot noise7
+write noise_pfet.raw
+.endc
+.end

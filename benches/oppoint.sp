@@ -1,0 +1,69 @@
+caplog operating points at the control ends, -20, 0 and +20 dB, and at the signal peaks
+.include spice/caplog.spice
+.include benches/fixture.spice
+vsupply vdd 0 {vdd}
+vground vss 0 0
+xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss caplog
+
+.control
+set num_threads=1
+foreach case lo75 lo50 mid hi50 hi75 peakpos peakneg
+  if $case eq lo75
+    alterparam vcontrol=-0.75
+  end
+  if $case eq lo50
+    alterparam vcontrol=-0.5
+  end
+  if $case eq mid
+    alterparam vcontrol=0
+  end
+  if $case eq hi50
+    alterparam vcontrol=0.5
+  end
+  if $case eq hi75
+    alterparam vcontrol=0.75
+  end
+  if $case eq peakpos
+    alterparam vcontrol=0
+    alterparam vin_offset=0.6
+  end
+  if $case eq peakneg
+    alterparam vcontrol=0
+    alterparam vin_offset=-0.6
+  end
+  reset
+  op
+  let mn1 = 1e6*@m.xdut.xopen.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let mn2 = 1e6*@m.xdut.xopen.xcore.xmn2.msky130_fd_pr__nfet_01v8[id]
+  let mp1 = -1e6*@m.xdut.xopen.xcore.xmp1.msky130_fd_pr__pfet_01v8[id]
+  let mp2 = -1e6*@m.xdut.xopen.xcore.xmp2.msky130_fd_pr__pfet_01v8[id]
+  let en = v(xdut.xopen.en)
+  let ep = v(xdut.xopen.ep)
+  let gn1 = v(xdut.xopen.gn1)
+  let gn2 = v(xdut.xopen.gn2)
+  let gp1 = v(xdut.xopen.gp1)
+  let gp2 = v(xdut.xopen.gpb)
+  let gnb = v(xdut.xopen.gnb)
+  let icell_vsd = v(vdd) - v(xdut.xopen.ep)
+  let oa1 = v(xdut.xopen.xvtoi.oa1out)
+  let rd_drop = v(xdut.xopen.en) - v(xdut.xopen.xvtoi.oa1out)
+  let oa2 = v(vout)
+  echo "mn1_ua_$case = $&mn1"
+  echo "mn2_ua_$case = $&mn2"
+  echo "mp1_ua_$case = $&mp1"
+  echo "mp2_ua_$case = $&mp2"
+  echo "en_v_$case = $&en"
+  echo "ep_v_$case = $&ep"
+  echo "gn1_v_$case = $&gn1"
+  echo "gn2_v_$case = $&gn2"
+  echo "gnb_v_$case = $&gnb"
+  echo "gp1_v_$case = $&gp1"
+  echo "gp2_v_$case = $&gp2"
+  echo "icell_vsd_v_$case = $&icell_vsd"
+  echo "oa1_out_v_$case = $&oa1"
+  echo "rd_drop_v_$case = $&rd_drop"
+  echo "oa2_out_v_$case = $&oa2"
+  alterparam vin_offset=0
+end
+.endc
+.end
