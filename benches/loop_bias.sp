@@ -26,12 +26,12 @@ foreach offset 0 0.6 -0.6
     alterparam {$loop}v=1
     reset
     ac dec 20 10 100meg
-    write loop_bias_$loop.raw v(xdut.xopen.gnb) v(xdut.xopen.xbias.gnrep) i(vinject_n) v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p) v(xdut.xopen.xbias.vbdrv) v(xdut.xopen.xbias.vbgate) i(vinject_e)
+    write loop_bias_{$loop}.raw v(xdut.xopen.gnb) v(xdut.xopen.xbias.gnrep) i(vinject_n) v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p) v(xdut.xopen.xbias.vbdrv) v(xdut.xopen.xbias.vbgate) i(vinject_e)
     alterparam {$loop}v=0
     alterparam {$loop}i=1
     reset
     ac dec 20 10 100meg
-    write loop_bias_$loop.raw v(xdut.xopen.gnb) v(xdut.xopen.xbias.gnrep) i(vinject_n) v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p) v(xdut.xopen.xbias.vbdrv) v(xdut.xopen.xbias.vbgate) i(vinject_e)
+    write loop_bias_{$loop}.raw v(xdut.xopen.gnb) v(xdut.xopen.xbias.gnrep) i(vinject_n) v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p) v(xdut.xopen.xbias.vbdrv) v(xdut.xopen.xbias.vbgate) i(vinject_e)
     alterparam {$loop}i=0
   end
 end

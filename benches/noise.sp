@@ -15,20 +15,17 @@ ramp_load amp_out amp_in 10k
 camp_load amp_out 0 50p
 
 * one core nfet and one core pfet at the standby current, drain current read by a ccvs
-* each gate copies a diode-connected twin through a filter far below the band
+* each gate is held by a noiseless source at the voltage of a diode-connected twin
+.param gate_n=0.4 gate_p=1.1
 in_reference 0 n_reference {standby_n}
 xn_reference n_reference vss vss vdd n_reference vss vdd vdd vdd vss gain_core
-rn_filter n_reference n_filtered 1g
-cn_filter n_filtered 0 1
-en_gate n_gate 0 n_filtered 0 1
+vn_gate n_gate 0 {gate_n}
 vn_drain n_drain 0 {vdd/2}
 hn_sense n_sense 0 vn_drain 1
 xn_device n_drain vss vss vdd n_gate vss vdd vdd vdd vss gain_core
 ip_reference p_reference 0 {standby_p}
 xp_reference p_reference vss vss vdd vss vss p_reference vdd vdd vss gain_core
-rp_filter p_reference p_filtered 1g
-cp_filter p_filtered 0 1
-ep_gate p_gate 0 p_filtered 0 1
+vp_gate p_gate 0 {gate_p}
 vp_drain p_drain 0 {vdd/2}
 hp_sense p_sense 0 vp_drain 1
 xp_device p_drain vss vss vdd vss vss p_gate vdd vdd vss gain_core
@@ -37,19 +34,20 @@ xp_device p_drain vss vss vdd vss vss p_gate vdd vdd vss gain_core
 set num_threads=1
 
 * operating point of the core and the value of R_IN
+alterparam vin_ac=1
 alterparam vin_offset=0.1
 reset
 op
 let rin_current = (v(vin_sys) - v(vin))/1k
-let rin_value = (v(vin) - v(xdut.xopen.sjin))/rin_current
+let rin_value = (v(vin) - v(xdut.sjin))/rin_current
 set rin_value = "$&rin_value"
 alterparam vin_offset=0
 reset
 op
-let in1 = @m.xdut.xopen.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-let ip1 = -@m.xdut.xopen.xcore.xmp1.msky130_fd_pr__pfet_01v8[id]
-let in2 = @m.xdut.xopen.xcore.xmn2.msky130_fd_pr__nfet_01v8[id]
-let ip2 = -@m.xdut.xopen.xcore.xmp2.msky130_fd_pr__pfet_01v8[id]
+let in1 = abs(@m.xdut.xopen.xcore.xmn1.msky130_fd_pr__nfet_01v8[id])
+let ip1 = abs(@m.xdut.xopen.xcore.xmp1.msky130_fd_pr__pfet_01v8[id])
+let in2 = abs(@m.xdut.xopen.xcore.xmn2.msky130_fd_pr__nfet_01v8[id])
+let ip2 = abs(@m.xdut.xopen.xcore.xmp2.msky130_fd_pr__pfet_01v8[id])
 echo "rin_ohm = $rin_value"
 echo "core_mn1_a = $&in1"
 echo "core_mp1_a = $&ip1"
@@ -62,24 +60,37 @@ set standby_p = "$&ip1"
 alterparam standby_n=$standby_n
 alterparam standby_p=$standby_p
 reset
+op
+let gate_n = v(n_reference)
+let gate_p = v(p_reference)
+set gate_n = "$&gate_n"
+set gate_p = "$&gate_p"
+alterparam gate_n=$gate_n
+alterparam gate_p=$gate_p
+reset
+op
+let device_n = abs(i(vn_drain))
+let device_p = abs(i(vp_drain))
+echo "device_mn_a = $&device_n"
+echo "device_mp_a = $&device_p"
 
 ac lin 1 1k 1k
 let gain = mag(v(vout)/v(vin))
 echo "gain_1k = $&gain"
 
 * the default sparse solver, since KLU breaks .noise
-* each noise analysis leaves its spectra in the odd-numbered plot
+* each noise analysis leaves its spectra in the plot before the integrated one
 noise v(vout) vin_source dec 20 1 100k 1
-noise v(amp_out) vamp_in dec 20 1 100k 1
-noise v(n_sense) vamp_in dec 20 1 100k 1
-noise v(p_sense) vamp_in dec 20 1 100k 1
-setplot noise1
+setplot previous
 write noise_vca.raw
-setplot noise3
+noise v(amp_out) vamp_in dec 20 1 100k 1
+setplot previous
 write noise_amplifier.raw
-setplot noise5
+noise v(n_sense) vamp_in dec 20 1 100k 1
+setplot previous
 write noise_nfet.raw
-setplot noise7
+noise v(p_sense) vamp_in dec 20 1 100k 1
+setplot previous
 write noise_pfet.raw
 .endc
 .end

@@ -7,36 +7,37 @@ xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss caplog
 
 .control
 set num_threads=1
-foreach case lo75 lo50 mid hi50 hi75 peakpos peakneg
-  if $case eq lo75
+foreach case 1 2 3 4 5 6 7
+  alterparam vin_offset=0
+  if $case eq 1
     alterparam vcontrol=-0.75
   end
-  if $case eq lo50
+  if $case eq 2
     alterparam vcontrol=-0.5
   end
-  if $case eq mid
+  if $case eq 3
     alterparam vcontrol=0
   end
-  if $case eq hi50
+  if $case eq 4
     alterparam vcontrol=0.5
   end
-  if $case eq hi75
+  if $case eq 5
     alterparam vcontrol=0.75
   end
-  if $case eq peakpos
+  if $case eq 6
     alterparam vcontrol=0
     alterparam vin_offset=0.6
   end
-  if $case eq peakneg
+  if $case eq 7
     alterparam vcontrol=0
     alterparam vin_offset=-0.6
   end
   reset
   op
-  let mn1 = 1e6*@m.xdut.xopen.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-  let mn2 = 1e6*@m.xdut.xopen.xcore.xmn2.msky130_fd_pr__nfet_01v8[id]
-  let mp1 = -1e6*@m.xdut.xopen.xcore.xmp1.msky130_fd_pr__pfet_01v8[id]
-  let mp2 = -1e6*@m.xdut.xopen.xcore.xmp2.msky130_fd_pr__pfet_01v8[id]
+  let mn1 = 1e6*abs(@m.xdut.xopen.xcore.xmn1.msky130_fd_pr__nfet_01v8[id])
+  let mn2 = 1e6*abs(@m.xdut.xopen.xcore.xmn2.msky130_fd_pr__nfet_01v8[id])
+  let mp1 = 1e6*abs(@m.xdut.xopen.xcore.xmp1.msky130_fd_pr__pfet_01v8[id])
+  let mp2 = 1e6*abs(@m.xdut.xopen.xcore.xmp2.msky130_fd_pr__pfet_01v8[id])
   let en = v(xdut.xopen.en)
   let ep = v(xdut.xopen.ep)
   let gn1 = v(xdut.xopen.gn1)
@@ -63,7 +64,6 @@ foreach case lo75 lo50 mid hi50 hi75 peakpos peakneg
   echo "oa1_out_v_$case = $&oa1"
   echo "rd_drop_v_$case = $&rd_drop"
   echo "oa2_out_v_$case = $&oa2"
-  alterparam vin_offset=0
 end
 .endc
 .end

@@ -14,6 +14,11 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 set run $env(SIGNOFF_DIR)
 cd $run
 
+# the same ngspice settings as the deck benches, operating points by power-up transient
+set channel [open .spiceinit w]
+puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\noptran 0 0 0 1u 1m 0"
+close $channel
+
 # mid-code first, so that a tie keeps no correction
 set codes {8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15}
 set step 0.25

@@ -4,15 +4,15 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
 
-set cases {lo75 lo50 mid hi50 hi75 peakpos peakneg}
+set cases {1 2 3 4 5 6 7}
 set headings {
-    lo75 "VC - VCREF = -0.75 V"
-    lo50 "-0.5 V"
-    mid "0 V"
-    hi50 "+0.5 V"
-    hi75 "+0.75 V"
-    peakpos "0 V, VIN = VMID + 0.6 V"
-    peakneg "0 V, VIN = VMID - 0.6 V"
+    1 "VC - VCREF = -0.75 V"
+    2 "-0.5 V"
+    3 "0 V"
+    4 "+0.5 V"
+    5 "+0.75 V"
+    6 "0 V, VIN = VMID + 0.6 V"
+    7 "0 V, VIN = VMID - 0.6 V"
 }
 set quantities {
     mn1_ua "MN1 drain current (uA)"

@@ -49,7 +49,7 @@ set amplifier_frequencies [raw::vector $amplifier frequency]
 set amplifier_total [meas::noise_rms $amplifier_frequencies [raw::vector $amplifier onoise_spectrum] $low $high]
 set amplifier_resistor 0.0
 foreach device [noise_devices $amplifier] {
-    if {[string match "*.xamp.*" $device] && [string match "onoise_r*" $device]} {
+    if {[string match -nocase "onoise_r.xamp.xrout.*" $device]} {
         set rms [meas::noise_rms $amplifier_frequencies [raw::vector $amplifier $device] $low $high]
         set amplifier_resistor [expr {$amplifier_resistor + $rms * $rms}]
     }
@@ -58,13 +58,11 @@ set amplifier_term [expr {sqrt($amplifier_total * $amplifier_total - $amplifier_
 
 set flicker 0.0
 set channel 0.0
-foreach {file model current} [list noise_nfet.raw nfet [logged core_mn1_a] noise_pfet.raw pfet [logged core_mp1_a]] {
+foreach {file model base current} [list \
+        noise_nfet.raw nfet onoise.m.xn_device.xmn1.msky130_fd_pr__nfet_01v8 [logged device_mn_a] \
+        noise_pfet.raw pfet onoise.m.xp_device.xmp1.msky130_fd_pr__pfet_01v8 [logged device_mp_a]] {
     set plot [lindex [plots $file] 0]
     set device_frequencies [raw::vector $plot frequency]
-    set base [lindex [lsearch -all -inline [raw::names $plot] "onoise.m.x?_device.xm?1.msky130_fd_pr__${model}_01v8"] 0]
-    if {$base eq ""} {
-        error "no core $model in $file"
-    }
     set rms [meas::noise_rms $device_frequencies [raw::vector $plot $base.1overf] $low $high]
     set flicker [expr {$flicker + 2.0 * $rms * $rms}]
     set white [meas::at $device_frequencies [raw::vector $plot $base.id] 10e3]
