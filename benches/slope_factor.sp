@@ -1,5 +1,6 @@
 slope factor of the core devices against current and temperature
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/junctions.spice
 .include build/xschem/gain_core.spice
 
 * one device of each pair conducts at a time: the nfet with the pfets off, then the pfet
