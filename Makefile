@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ota_ab gain_core bias_gen ctrl_port trim_dac
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-TYPICAL := function gainlaw thd noise bandwidth headroom power loop_vtoi loop_tia loop_bias loop_ctrl startup feedthrough
+TYPICAL := function gainlaw thd trim noise bandwidth headroom power loop_vtoi loop_tia loop_bias loop_ctrl startup feedthrough quiet
 
 .PHONY: all netlists test typical signoff slope oppoint clean
 

@@ -19,13 +19,13 @@ tran 20n 150u 0 20n
 * peak-to-peak over the last 30 us at each setting
 let ringing = 0
 foreach node gnb gpb gn2 gp1
-  meas tran low_{$node} pp v(xdut.xopen.{$node}) from=30u to=60u
-  meas tran high_{$node} pp v(xdut.xopen.{$node}) from=120u to=150u
-  if low_{$node} > ringing
-    let ringing = low_{$node}
+  meas tran low_$node pp v(xdut.xopen.{$node}) from=30u to=60u
+  meas tran high_$node pp v(xdut.xopen.{$node}) from=120u to=150u
+  if low_$node > ringing
+    let ringing = low_$node
   end
-  if high_{$node} > ringing
-    let ringing = high_{$node}
+  if high_$node > ringing
+    let ringing = high_$node
   end
 end
 let ringing_mv = 1000*ringing

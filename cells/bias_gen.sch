@@ -153,16 +153,16 @@ C {lab_pin.sym} 1540 200 0 0 {name=l71 lab=VPB}
 C {lab_pin.sym} 1580 170 0 1 {name=l72 lab=VDD}
 C {lab_pin.sym} 1580 200 0 1 {name=l73 lab=VDD}
 T {one finger, 0.1 uA} 1600 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 350 0 0 {name=MC1 L=16 W=8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1560 350 0 0 {name=MC1 L=16 W=32 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 320 0 1 {name=l74 lab=PC}
-C {lab_pin.sym} 1540 350 0 0 {name=l75 lab=NF}
+C {lab_pin.sym} 1540 350 0 0 {name=l75 lab=NFC}
 C {lab_pin.sym} 1580 380 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 1580 350 0 1 {name=l77 lab=VSS}
-T {eight fingers of mf3, 0.45 uA} 1600 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 500 0 0 {name=MC2 L=1 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {32 fingers of mf3, 1.8 uA, gate filtered} 1600 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 500 0 0 {name=MC2 L=1 W=10 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -170,8 +170,8 @@ C {lab_pin.sym} 1580 530 0 1 {name=l78 lab=PC}
 C {lab_pin.sym} 1540 500 0 0 {name=l79 lab=PC}
 C {lab_pin.sym} 1580 470 0 1 {name=l80 lab=VDD}
 C {lab_pin.sym} 1580 500 0 1 {name=l81 lab=VDD}
-T {one finger of mc3} 1600 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 650 0 0 {name=MC3 L=1 W=110 nf=44 mult=1 model=pfet_01v8 spiceprefix=X
+T {four fingers of mc3, a low ratio keeps the reference noise out of i_cell} 1600 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 650 0 0 {name=MC3 L=1 W=165 nf=66 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1580 680 0 1 {name=l82 lab=EP}
 C {lab_pin.sym} 1540 650 0 0 {name=l83 lab=PC}
 C {lab_pin.sym} 1580 620 0 1 {name=l84 lab=VDD}
 C {lab_pin.sym} 1580 650 0 1 {name=l85 lab=VDD}
-T {W/L 110 keeps vdsat near 0.1 V} 1600 610 0 0 0.2 0.2 {}
+T {66 fingers leave mv 14 uA at the p-half peak, vdsat near 0.1 V} 1600 610 0 0 0.2 0.2 {}
 T {vgs over r} 2080 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 -250 0 0 {name=MT1 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -609,7 +609,7 @@ C {lab_pin.sym} 5740 620 0 1 {name=l282 lab=EP}
 C {lab_pin.sym} 5700 650 0 0 {name=l283 lab=VBGATE}
 C {lab_pin.sym} 5740 680 0 1 {name=l284 lab=EN}
 C {lab_pin.sym} 5740 650 0 1 {name=l285 lab=EN}
-T {5 to 20 uA near weak inversion} 5760 610 0 0 0.2 0.2 {}
+T {14 to 32 uA near weak inversion} 5760 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5720 800 0 0 {name=CE1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5720 770 0 1 {name=l286 lab=VBDRV}
 C {lab_pin.sym} 5720 830 0 1 {name=l287 lab=EP}
@@ -744,3 +744,12 @@ C {lab_pin.sym} 8320 530 0 1 {name=l369 lab=VSS}
 C {capa.sym} 8320 650 0 0 {name=CW16 value=5f}
 C {lab_pin.sym} 8320 620 0 1 {name=l370 lab=SENY}
 C {lab_pin.sym} 8320 680 0 1 {name=l371 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1560 800 0 0 {name=RCF W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 770 0 1 {name=l390 lab=NF}
+C {lab_pin.sym} 1560 830 0 1 {name=l391 lab=NFC}
+C {lab_pin.sym} 1540 800 0 0 {name=l392 lab=VSS}
+T {2.2 MOhm, with cf the nf noise into i_cell rolls off near 3 kHz} 1600 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 950 0 0 {name=CF model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 920 0 1 {name=l393 lab=NFC}
+C {lab_pin.sym} 1560 980 0 1 {name=l394 lab=VSS}
+T {20 pF} 1600 910 0 0 0.2 0.2 {}
