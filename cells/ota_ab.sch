@@ -224,7 +224,7 @@ C {lab_pin.sym} 500 1050 0 0 {name=l88 lab=BNC}
 C {lab_pin.sym} 540 1080 0 1 {name=l89 lab=B2}
 C {lab_pin.sym} 540 1050 0 1 {name=l90 lab=VSS}
 T {same as MD1} 560 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MM1 L=14 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MM1 L=7 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -232,8 +232,8 @@ C {lab_pin.sym} 20 1220 0 1 {name=l91 lab=B1}
 C {lab_pin.sym} -20 1250 0 0 {name=l92 lab=Y1}
 C {lab_pin.sym} 20 1280 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 20 1250 0 1 {name=l94 lab=VSS}
-T {summing mirror, L=14 trades flicker against its pole} 40 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1250 0 0 {name=MM2 L=14 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {summing mirror, L=7 keeps its pole above the vtoi crossover} 40 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1250 0 0 {name=MM2 L=7 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
