@@ -14,7 +14,39 @@ Caplog is an exponential-gain audio VCA for the compander loop of a wireless-mic
   TRIM[3:0] ---> trim_dac: I_U units into R_SYM (GN1)
 ```
 
-RESULTS
+## Results
+
+Every figure below comes from the schematic (xschem netlists of the leaf cells with junction areas and estimated wire loads, SPICE above them), simulated by one `signoff run signoff/caplog.toml` of this revision, the run that CI makes, at its three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low resistors and capacitors). The worst corner is the one that sets the row. No figure comes from the model or an extracted layout yet.
+
+| Row | Limit | tt | Worst corner | Source | Bench |
+|---|---|---|---|---|---|
+| function_tt | at least 30 dB | 37.9 dB | tt only | schematic | `function` |
+| function | at least 30 dB | 37.9 dB | 32.4 dB (ff_hot) | schematic | `function` |
+| gain_lo | at most -20 dB | -28.8 dB | -24.4 dB (ff_hot) | schematic | `gainlaw` |
+| gain_hi | at least 20 dB | 28.5 dB | 24.4 dB (ff_hot) | schematic | `gainlaw` |
+| gain_law | at most 0.5 dB | 0.041 dB | 0.093 dB (ss_cold) | schematic | `gainlaw` |
+| slope | printed | 38.2 dB/V | 32.6 to 47.5 dB/V | schematic | `gainlaw` |
+| slope_tc | printed | -2846 ppm/K | -3957 to -2566 ppm/K | schematic | `gainlaw` |
+| halves (project row) | at most 0.5 dB | 0.087 dB | 0.385 dB (ss_cold) | schematic | `gainlaw` |
+| thd | at most 0.3 % | 0.090 % | 0.115 % (ss_cold) | schematic | `thd` |
+| thd_trimmed | at most 0.5 % | 0.136 %, worst of 20 samples | tt only | schematic | `trim` |
+| thd_untrimmed | printed | 0.093 to 0.637 % over 20 samples | tt only | schematic | `trim` |
+| noise | at most 50 uVrms | 18.4 uVrms | 18.4 uVrms (tt) | schematic | `noise` |
+| noise_budget | within 1.5 dB | 0.54 dB | 0.88 dB (ss_cold) | schematic | `noise` |
+| noise_typ (stretch) | at most 35 uVrms | 18.4 uVrms | tt only | schematic | `noise` |
+| bandwidth | at most 1 dB | 0.38 dB | 0.64 dB (ss_cold) | schematic | `bandwidth` |
+| headroom | at least 1.2 Vpp at 1.62 V | 1.52 Vpp | 1.51 Vpp (ff_hot) | schematic | `headroom` |
+| power | at most 250 uW | 150.6 uW | tt only | schematic | `power` |
+| pm_vtoi | at least 45 deg | 59.5 deg | 55.6 deg (ff_hot) | schematic | `loop_vtoi` |
+| pm_tia | at least 45 deg | 62.2 deg | 58.3 deg (ff_hot) | schematic | `loop_tia` |
+| pm_bias | at least 45 deg | 63.7 deg | 58.2 deg (ff_hot) | schematic | `loop_bias` |
+| pm_ctrl | at least 45 deg | 55.6 deg | 48.6 deg (ss_cold) | schematic | `loop_ctrl` |
+| startup | at most 500 us | 274 us | 363 us (ss_cold) | schematic | `startup` |
+| quiet (project row) | at most 1 mV | 0.00004 mV | 0.0026 mV (ss_cold) | schematic | `quiet` |
+| feedthrough (stretch) | at most 20 mV | 47 mV, missed | 90 mV (ss_cold), missed | schematic | `feedthrough` |
+| model | within 0.3 dB | no model yet, open |  |  |  |
+
+The rows that are still open, with their reasons, are listed in signoff/pending, which CI prints.
 
 ## Pins
 
