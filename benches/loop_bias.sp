@@ -1,7 +1,7 @@
-caplog bias generator loops: N replica, P replica, P gate driver and the V_BIAS element
+caplog bias generator loops: N replica, P replica and the V_BIAS element
 .include spice/caplog.spice
 .include benches/fixture.spice
-.param nv=0 ni=0 pv=0 pi=0 gv=0 gi=0 ev=0 ei=0
+.param nv=0 ni=0 pv=0 pi=0 ev=0 ei=0
 vsupply vdd 0 {vdd}
 vground vss 0 0
 xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss caplog
@@ -11,15 +11,13 @@ vinject_n xdut.xopen.xbias.gnrep xdut.xopen.gnb dc 0 ac {nv}
 iinject_n 0 xdut.xopen.xbias.gnrep dc 0 ac {ni}
 vinject_p xdut.xopen.xbias.gprep xdut.xopen.gpb dc 0 ac {pv}
 iinject_p 0 xdut.xopen.xbias.gprep dc 0 ac {pi}
-vinject_g xdut.xopen.xbias.pbg xdut.xopen.xbias.pb dc 0 ac {gv}
-iinject_g 0 xdut.xopen.xbias.pbg dc 0 ac {gi}
 vinject_e xdut.xopen.xbias.vbgate xdut.xopen.xbias.vbdrv dc 0 ac {ev}
 iinject_e 0 xdut.xopen.xbias.vbgate dc 0 ac {ei}
 
 .control
 set num_threads=1
 set appendwrite
-save v(xdut.xopen.gnb) v(xdut.xopen.xbias.gnrep) i(vinject_n) v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p) v(xdut.xopen.xbias.pb) v(xdut.xopen.xbias.pbg) i(vinject_g) v(xdut.xopen.xbias.vbdrv) v(xdut.xopen.xbias.vbgate) i(vinject_e)
+save v(xdut.xopen.gnb) v(xdut.xopen.xbias.gnrep) i(vinject_n) v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p) v(xdut.xopen.xbias.vbdrv) v(xdut.xopen.xbias.vbgate) i(vinject_e)
 
 * idle and at both input peaks, 0 dB
 foreach offset 0 0.6 -0.6
@@ -28,29 +26,31 @@ foreach offset 0 0.6 -0.6
     alterparam {$loop}v=1
     reset
     ac dec 20 10 100meg
-    write loop_bias_{$loop}.raw v(xdut.xopen.gnb) v(xdut.xopen.xbias.gnrep) i(vinject_n) v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p) v(xdut.xopen.xbias.pb) v(xdut.xopen.xbias.pbg) i(vinject_g) v(xdut.xopen.xbias.vbdrv) v(xdut.xopen.xbias.vbgate) i(vinject_e)
+    write loop_bias_{$loop}.raw v(xdut.xopen.gnb) v(xdut.xopen.xbias.gnrep) i(vinject_n) v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p) v(xdut.xopen.xbias.vbdrv) v(xdut.xopen.xbias.vbgate) i(vinject_e)
     alterparam {$loop}v=0
     alterparam {$loop}i=1
     reset
     ac dec 20 10 100meg
-    write loop_bias_{$loop}.raw v(xdut.xopen.gnb) v(xdut.xopen.xbias.gnrep) i(vinject_n) v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p) v(xdut.xopen.xbias.pb) v(xdut.xopen.xbias.pbg) i(vinject_g) v(xdut.xopen.xbias.vbdrv) v(xdut.xopen.xbias.vbgate) i(vinject_e)
+    write loop_bias_{$loop}.raw v(xdut.xopen.gnb) v(xdut.xopen.xbias.gnrep) i(vinject_n) v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p) v(xdut.xopen.xbias.vbdrv) v(xdut.xopen.xbias.vbgate) i(vinject_e)
     alterparam {$loop}i=0
   end
 end
-* the p gate driver through the control port's replica gates on GPB, over the control range
+
+* the p replica loop also carries the control port's replica gates on GPB,
+* so it is broken again over the control range
 alterparam vin_offset=0
-foreach control -0.75 -0.5 0 0.5 0.75
+foreach control -0.75 -0.5 0.5 0.75
   alterparam vcontrol=$control
-  alterparam gv=1
+  alterparam pv=1
   reset
   ac dec 20 10 100meg
-  write loop_bias_g.raw v(xdut.xopen.xbias.pb) v(xdut.xopen.xbias.pbg) i(vinject_g)
-  alterparam gv=0
-  alterparam gi=1
+  write loop_bias_p.raw v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p)
+  alterparam pv=0
+  alterparam pi=1
   reset
   ac dec 20 10 100meg
-  write loop_bias_g.raw v(xdut.xopen.xbias.pb) v(xdut.xopen.xbias.pbg) i(vinject_g)
-  alterparam gi=0
+  write loop_bias_p.raw v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p)
+  alterparam pi=0
 end
 .endc
 .end

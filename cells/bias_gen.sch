@@ -519,7 +519,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 5220 530 0 1 {name=l246 lab=GPB}
-C {lab_pin.sym} 5180 500 0 0 {name=l247 lab=PBG}
+C {lab_pin.sym} 5180 500 0 0 {name=l247 lab=PB}
 C {lab_pin.sym} 5220 470 0 1 {name=l248 lab=VDD}
 C {lab_pin.sym} 5220 500 0 1 {name=l249 lab=VDD}
 T {2 uA output} 5240 460 0 0 0.2 0.2 {}
@@ -538,18 +538,13 @@ C {lab_pin.sym} 5200 830 0 1 {name=l255 lab=PZ}
 T {miller, holds 15 pF of gate load} 5240 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5200 950 0 0 {name=RP1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5200 920 0 1 {name=l256 lab=PZ}
-C {lab_pin.sym} 5200 980 0 1 {name=l257 lab=PBG}
+C {lab_pin.sym} 5200 980 0 1 {name=l257 lab=PB}
 C {lab_pin.sym} 5180 950 0 0 {name=l258 lab=VSS}
 T {puts the miller zero in the left half-plane} 5240 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 1100 0 0 {name=CP2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5200 1070 0 1 {name=l372 lab=GPB}
 C {lab_pin.sym} 5200 1130 0 1 {name=l373 lab=VSS}
 T {10 pF of its own, the copier bootstraps its gates on gpb} 5240 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 5200 1250 0 0 {name=RPB W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5200 1220 0 1 {name=l374 lab=PB}
-C {lab_pin.sym} 5200 1280 0 1 {name=l375 lab=PBG}
-C {lab_pin.sym} 5180 1250 0 0 {name=l376 lab=VSS}
-T {loop injection, the miller network stays on the mp6 side} 5240 1210 0 0 0.2 0.2 {}
 T {bias element} 5720 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5720 -250 0 0 {name=ME1 L=2 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
