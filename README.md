@@ -26,22 +26,22 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 | gain_hi | at least 20 dB | 28.5 dB | 24.4 dB (ff_hot) | schematic | `gainlaw` |
 | gain_law | at most 0.5 dB | 0.041 dB | 0.093 dB (ss_cold) | schematic | `gainlaw` |
 | slope | printed | 38.2 dB/V | 32.6 to 47.5 dB/V | schematic | `gainlaw` |
-| slope_tc | printed | -2846 ppm/K | -3957 to -2566 ppm/K | schematic | `gainlaw` |
+| slope_tc | printed | -2849 ppm/K | -3957 to -2567 ppm/K | schematic | `gainlaw` |
 | halves (project row) | at most 0.5 dB | 0.087 dB | 0.385 dB (ss_cold) | schematic | `gainlaw` |
 | thd | at most 0.3 % | 0.090 % | 0.115 % (ss_cold) | schematic | `thd` |
-| thd_trimmed | at most 0.5 % | 0.136 %, worst of 20 samples | tt only | schematic | `trim` |
-| thd_untrimmed | printed | 0.093 to 0.637 % over 20 samples | tt only | schematic | `trim` |
+| thd_trimmed | at most 0.5 % | 0.130 %, worst of 20 samples | tt only | schematic | `trim` |
+| thd_untrimmed | printed | 0.089 to 0.526 % over 20 samples | tt only | schematic | `trim` |
 | noise | at most 50 uVrms | 18.4 uVrms | 18.4 uVrms (tt) | schematic | `noise` |
 | noise_budget | within 1.5 dB | 0.54 dB | 0.88 dB (ss_cold) | schematic | `noise` |
 | noise_typ (stretch) | at most 35 uVrms | 18.4 uVrms | tt only | schematic | `noise` |
-| bandwidth | at most 1 dB | 0.38 dB | 0.64 dB (ss_cold) | schematic | `bandwidth` |
+| bandwidth | at most 1 dB | 0.37 dB | 0.65 dB (ss_cold) | schematic | `bandwidth` |
 | headroom | at least 1.2 Vpp at 1.62 V | 1.52 Vpp | 1.51 Vpp (ff_hot) | schematic | `headroom` |
 | power | at most 250 uW | 150.6 uW | tt only | schematic | `power` |
-| pm_vtoi | at least 45 deg | 59.5 deg | 55.6 deg (ff_hot) | schematic | `loop_vtoi` |
+| pm_vtoi | at least 45 deg | 57.4 deg | 56.4 deg (ff_hot) | schematic | `loop_vtoi` |
 | pm_tia | at least 45 deg | 62.2 deg | 58.3 deg (ff_hot) | schematic | `loop_tia` |
-| pm_bias | at least 45 deg | 63.7 deg | 58.2 deg (ff_hot) | schematic | `loop_bias` |
+| pm_bias | at least 45 deg | 63.3 deg | 58.1 deg (ff_hot) | schematic | `loop_bias` |
 | pm_ctrl | at least 45 deg | 55.6 deg | 48.6 deg (ss_cold) | schematic | `loop_ctrl` |
-| startup | at most 500 us | 274 us | 363 us (ss_cold) | schematic | `startup` |
+| startup | at most 500 us | 278 us | 362 us (ss_cold) | schematic | `startup` |
 | quiet (project row) | at most 1 mV | 0.00004 mV | 0.0026 mV (ss_cold) | schematic | `quiet` |
 | feedthrough (stretch) | at most 20 mV | 47 mV, missed | 90 mV (ss_cold), missed | schematic | `feedthrough` |
 | model | within 0.3 dB | no model yet, open |  |  |  |
