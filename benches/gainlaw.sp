@@ -3,13 +3,26 @@ caplog gain law, small-signal gain at 1 kHz over the control range
 .include benches/fixture.spice
 vsupply vdd 0 {vdd}
 vground vss 0 0
-xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss caplog
+xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sjin sjout sjout sjinn sjinp sjoutn sjoutp caplog_open
+
+* each core drain through its own 0 V source, to read the halves
+vsense_inn sjin sjinn 0
+vsense_inp sjin sjinp 0
+vsense_outn sjout sjoutn 0
+vsense_outp sjout sjoutp 0
 btemperature temperature 0 v=temper
+
+* the operating point of each ac run stays in the plot before it
+.option keepopinfo
+
+* the power-up transient that gives the operating point integrates by gear, because
+* trapezoidal steps leave ringing capacitor currents of tens of nA in the drain currents
+.option method=gear
 
 .control
 set num_threads=1
 set appendwrite
-save v(vin) v(vout) v(temperature)
+save v(vin) v(vout) v(temperature) i(vsense_inn) i(vsense_inp) i(vsense_outn) i(vsense_outp)
 alterparam vin_ac=1
 
 * small-signal gain and the core currents at each control point
@@ -17,11 +30,21 @@ foreach control -0.75 -0.7 -0.65 -0.6 -0.55 -0.5 -0.45 -0.4 -0.35 -0.3 -0.25 -0.
   alterparam vcontrol=$control
   reset
   ac lin 1 1k 1k
+  setplot previous
+  let mn1 = i(vsense_inn)
+  let mn2 = i(vsense_outn)
+  let mp1 = i(vsense_inp)
+  let mp2 = i(vsense_outp)
+  set mn1 = "$&mn1"
+  set mn2 = "$&mn2"
+  set mp1 = "$&mp1"
+  set mp2 = "$&mp2"
+  setplot next
   let control_value = $control
-  let mn1 = abs(@m.xdut.xopen.xcore.xmn1.msky130_fd_pr__nfet_01v8[id])
-  let mn2 = abs(@m.xdut.xopen.xcore.xmn2.msky130_fd_pr__nfet_01v8[id])
-  let mp1 = abs(@m.xdut.xopen.xcore.xmp1.msky130_fd_pr__pfet_01v8[id])
-  let mp2 = abs(@m.xdut.xopen.xcore.xmp2.msky130_fd_pr__pfet_01v8[id])
+  let mn1 = abs($mn1)
+  let mn2 = abs($mn2)
+  let mp1 = abs($mp1)
+  let mp2 = abs($mp2)
   write gainlaw_ac.raw v(vin) v(vout) control_value mn1 mn2 mp1 mp2
 end
 

@@ -3,7 +3,7 @@ caplog output loop, return ratio of OA2 with its load
 .include benches/fixture.spice
 vsupply vdd 0 {vdd}
 vground vss 0 0
-xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sjin sjout senseout caplog_open
+xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sjin sjout senseout sjin sjin sjout sjout caplog_open
 .param inject_v=1 inject_i=0
 vinject senseout sjout dc 0 ac {inject_v}
 iinject 0 senseout dc 0 ac {inject_i}

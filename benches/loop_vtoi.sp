@@ -3,7 +3,7 @@ caplog input loop, return ratio of OA1 through the gain core
 .include benches/fixture.spice
 vsupply vdd 0 {vdd}
 vground vss 0 0
-xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sensein sjout sjout caplog_open
+xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sensein sjout sjout sjin sjin sjout sjout caplog_open
 .param inject_v=1 inject_i=0
 vinject sensein sjin dc 0 ac {inject_v}
 iinject 0 sensein dc 0 ac {inject_i}

@@ -3,7 +3,15 @@ caplog operating points at the control ends, -20, 0 and +20 dB, and at the signa
 .include benches/fixture.spice
 vsupply vdd 0 {vdd}
 vground vss 0 0
-xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss caplog
+xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sjin sjout sjout sjinn sjinp sjoutn sjoutp caplog_open
+vsense_inn sjin sjinn 0
+vsense_inp sjin sjinp 0
+vsense_outn sjout sjoutn 0
+vsense_outp sjout sjoutp 0
+
+* the power-up transient that gives the operating point integrates by gear, because
+* trapezoidal steps leave ringing capacitor currents of tens of nA in the drain currents
+.option method=gear
 
 .control
 set num_threads=1
@@ -34,20 +42,20 @@ foreach case 1 2 3 4 5 6 7
   end
   reset
   op
-  let mn1 = 1e6*abs(@m.xdut.xopen.xcore.xmn1.msky130_fd_pr__nfet_01v8[id])
-  let mn2 = 1e6*abs(@m.xdut.xopen.xcore.xmn2.msky130_fd_pr__nfet_01v8[id])
-  let mp1 = 1e6*abs(@m.xdut.xopen.xcore.xmp1.msky130_fd_pr__pfet_01v8[id])
-  let mp2 = 1e6*abs(@m.xdut.xopen.xcore.xmp2.msky130_fd_pr__pfet_01v8[id])
-  let en = v(xdut.xopen.en)
-  let ep = v(xdut.xopen.ep)
-  let gn1 = v(xdut.xopen.gn1)
-  let gn2 = v(xdut.xopen.gn2)
-  let gp1 = v(xdut.xopen.gp1)
-  let gp2 = v(xdut.xopen.gpb)
-  let gnb = v(xdut.xopen.gnb)
-  let icell_vsd = v(vdd) - v(xdut.xopen.ep)
-  let oa1 = v(xdut.xopen.xvtoi.oa1out)
-  let rd_drop = v(xdut.xopen.en) - v(xdut.xopen.xvtoi.oa1out)
+  let mn1 = 1e6*abs(i(vsense_inn))
+  let mn2 = 1e6*abs(i(vsense_outn))
+  let mp1 = 1e6*abs(i(vsense_inp))
+  let mp2 = 1e6*abs(i(vsense_outp))
+  let en = v(xdut.en)
+  let ep = v(xdut.ep)
+  let gn1 = v(xdut.gn1)
+  let gn2 = v(xdut.gn2)
+  let gp1 = v(xdut.gp1)
+  let gp2 = v(xdut.gpb)
+  let gnb = v(xdut.gnb)
+  let icell_vsd = v(vdd) - v(xdut.ep)
+  let oa1 = v(xdut.xvtoi.oa1out)
+  let rd_drop = v(xdut.en) - v(xdut.xvtoi.oa1out)
   let oa2 = v(vout)
   echo "mn1_ua_$case = $&mn1"
   echo "mn2_ua_$case = $&mn2"

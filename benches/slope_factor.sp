@@ -13,7 +13,7 @@ vsource_n en 0 0
 vgate_p gp1 0 1.4
 vgate_p2 gp2 0 1.8
 vsource_p ep 0 1.8
-xcore sjin sjout en ep gn1 gn2 gp1 gp2 vdd 0 gain_core
+xcore sjin sjin sjout sjout en ep gn1 gn2 gp1 gp2 vdd 0 gain_core
 
 .control
 set num_threads=1

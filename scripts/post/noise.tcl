@@ -18,7 +18,7 @@ foreach device [noise_devices $vca] {
     set rms [meas::noise_rms $frequencies [raw::vector $vca $device] $low $high]
     set owner bench
     foreach {block tag} $blocks {
-        if {[string match "*.xopen.$tag.*" $device]} {
+        if {[string match "*.xdut.$tag.*" $device]} {
             set owner $block
         }
     }
@@ -27,11 +27,36 @@ foreach device [noise_devices $vca] {
 dict for {block sum} $sums {
     figure noise_${block}_uvrms [expr {1e6 * sqrt($sum)}]
 }
-foreach device {xmn1 xmn2 xmp1 xmp2} {
-    set model [expr {[string match xmn* $device] ? "nfet" : "pfet"}]
-    set base "onoise.m.xdut.xopen.xcore.$device.msky130_fd_pr__${model}_01v8"
-    figure core_${device}_flicker_uvrms [expr {1e6 * [meas::noise_rms $frequencies [raw::vector $vca $base.1overf] $low $high]}]
-    figure core_${device}_channel_uvrms [expr {1e6 * [meas::noise_rms $frequencies [raw::vector $vca $base.id] $low $high]}]
+
+# flicker and channel noise of each half of the core, every generator of its type summed
+proc generators {plot block model kind} {
+    set found {}
+    foreach name [raw::names $plot] {
+        if {[string match "onoise*.$block.*${model}*.$kind" $name]} {
+            lappend found $name
+        }
+    }
+    if {$found eq {}} {
+        error "no $kind noise of a $model under $block"
+    }
+    return $found
+}
+
+proc group_rms {plot frequencies names} {
+    global low high
+    set sum 0.0
+    foreach name $names {
+        set rms [meas::noise_rms $frequencies [raw::vector $plot $name] $low $high]
+        set sum [expr {$sum + $rms * $rms}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+foreach model {nfet pfet} {
+    foreach kind {1overf id} label {flicker channel} {
+        set names [generators $vca xcore $model $kind]
+        figure core_${model}_${label}_uvrms [expr {1e6 * [group_rms $vca $frequencies $names]}]
+    }
 }
 
 # budget: resistors, amplifiers, core shot and core flicker
@@ -58,15 +83,19 @@ set amplifier_term [expr {sqrt($amplifier_total * $amplifier_total - $amplifier_
 
 set flicker 0.0
 set channel 0.0
-foreach {file model base current} [list \
-        noise_nfet.raw nfet onoise.m.xn_device.xmn1.msky130_fd_pr__nfet_01v8 [logged device_mn_a] \
-        noise_pfet.raw pfet onoise.m.xp_device.xmp1.msky130_fd_pr__pfet_01v8 [logged device_mp_a]] {
+foreach {file model block current} [list \
+        noise_nfet.raw nfet xn_device [logged device_mn_a] \
+        noise_pfet.raw pfet xp_device [logged device_mp_a]] {
     set plot [lindex [plots $file] 0]
     set device_frequencies [raw::vector $plot frequency]
-    set rms [meas::noise_rms $device_frequencies [raw::vector $plot $base.1overf] $low $high]
+    set rms [group_rms $plot $device_frequencies [generators $plot $block $model 1overf]]
     set flicker [expr {$flicker + 2.0 * $rms * $rms}]
-    set white [meas::at $device_frequencies [raw::vector $plot $base.id] 10e3]
-    figure ${model}_channel_over_2qi [expr {$white * $white / (2.0 * $charge * $current)}]
+    set density 0.0
+    foreach name [generators $plot $block $model id] {
+        set white [meas::at $device_frequencies [raw::vector $plot $name] 10e3]
+        set density [expr {$density + $white * $white}]
+    }
+    figure ${model}_channel_over_2qi [expr {$density / (2.0 * $charge * $current)}]
 }
 set flicker_term [expr {$resistor * sqrt($flicker) * sqrt((1.0 + $gain * $gain) / 2.0)}]
 
