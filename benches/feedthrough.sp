@@ -1,4 +1,4 @@
-caplog control feedthrough, 0 to +20 dB step with no input
+caplog control feedthrough, 0 to +20 dB and back with no input
 .include spice/caplog.spice
 .include benches/fixture.spice
 vsupply vdd 0 {vdd}
@@ -19,5 +19,12 @@ alterparam step_time=1m
 reset
 tran 1u 3m 0 1u
 write feedthrough.raw v(vout) v(vc) v(xdut.gn2) v(xdut.gp1) v(xdut.gnb) v(xdut.gpb) i(vsense_inn) i(vsense_inp) i(vsense_outn) i(vsense_outp)
+
+* the same step back down, from +20 to 0 dB
+alterparam vcontrol=0.5
+alterparam control_step=-0.5
+reset
+tran 1u 3m 0 1u
+write feedthrough_down.raw v(vout) v(vc) v(xdut.gn2) v(xdut.gp1) v(xdut.gnb) v(xdut.gpb) i(vsense_inn) i(vsense_inp) i(vsense_outn) i(vsense_outp)
 .endc
 .end

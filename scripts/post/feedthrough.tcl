@@ -1,10 +1,24 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set step_time 1e-3
-set plot [lindex [plots feedthrough.raw] 0]
-set times [raw::vector $plot time]
-set output [raw::vector $plot v(vout)]
-set before [meas::at $times $output [expr {$step_time - 10e-6}]]
+set reference_time [expr {$step_time - 10e-6}]
+
+# the first point is left out, because the transient operating point carries
+# branch currents of its own there
+proc trace {name} {
+    global plot
+    return [lrange [raw::vector $plot $name] 1 end]
+}
+
+proc load {file} {
+    global plot times
+    set plot [lindex [plots $file] 0]
+    set times [trace time]
+}
+
+load feedthrough.raw
+set output [trace v(vout)]
+set before [meas::at $times $output $reference_time]
 set deviations {}
 foreach time $times value $output {
     if {$time >= $step_time} {
@@ -35,96 +49,100 @@ proc difference {first second} {
     return $result
 }
 
-set span [after_step $times]
-set delays {}
-foreach time $span {
-    lappend delays [expr {1e6 * ($time - $step_time)}]
+proc change {values} {
+    global times reference_time
+    set start [meas::at $times $values $reference_time]
+    set result {}
+    foreach value [after_step $values] {
+        lappend result [expr {$value - $start}]
+    }
+    return $result
 }
 
-# tap moves from their own bias lines
-set fractions {}
-foreach {tap line} {gn2 gnb gp1 gpb} {
-    set move [difference [raw::vector $plot v(xdut.$tap)] [raw::vector $plot v(xdut.$line)]]
-    set start [meas::at $times $move [expr {$step_time - 10e-6}]]
-    set final [lindex $move end]
-    set total [expr {$final - $start}]
-    if {abs($total) < 10e-3} {
-        error "$tap moved by [expr {1e3 * $total}] mV only"
+proc explain {prefix} {
+    global times step_time
+    set delays {}
+    foreach time [after_step $times] {
+        lappend delays [expr {1e6 * ($time - $step_time)}]
     }
-    set fraction {}
-    foreach value [after_step $move] {
-        lappend fraction [expr {($value - $start) / $total}]
-    }
-    set t50 [meas::crossing $delays $fraction 0.5]
-    set t90 [meas::crossing $delays $fraction 0.9]
-    lassign [meas::worst max $fraction] highest
-    figure ${tap}_move_mv [expr {1e3 * $total}]
-    figure ${tap}_t50_us $t50
-    figure ${tap}_t90_us $t90
-    figure ${tap}_tau_us [expr {($t90 - $t50) / log(5.0)}]
-    figure ${tap}_overshoot_pct [expr {100.0 * ($highest - 1.0)}]
-    lappend fractions $fraction
-}
-lassign [meas::worst absmax [difference {*}$fractions]] lead lead_index
-figure tap_lead_pct [expr {100.0 * $lead}]
-figure tap_lead_at_us [lindex $delays $lead_index]
 
-foreach line {gnb gpb} {
-    set level [raw::vector $plot v(xdut.$line)]
-    set start [meas::at $times $level [expr {$step_time - 10e-6}]]
-    set shifts {}
-    foreach value [after_step $level] {
-        lappend shifts [expr {$value - $start}]
-    }
-    lassign [meas::worst absmax $shifts] shift
-    figure ${line}_shift_mv [expr {1e3 * $shift}]
-}
-
-# core currents, each positive into its own device
-set currents {}
-foreach {name source sign} {mn1 inn 1 mp1 inp -1 mn2 outn 1 mp2 outp -1} {
-    set values {}
-    foreach value [raw::vector $plot i(vsense_$source)] {
-        set current [expr {$sign * $value}]
-        if {$current <= 0} {
-            error "$name current is $current A"
+    # tap moves from their own bias lines
+    set fractions {}
+    foreach {tap line} {gn2 gnb gp1 gpb} {
+        set move [change [difference [trace v(xdut.$tap)] [trace v(xdut.$line)]]]
+        set total [lindex $move end]
+        if {abs($total) < 10e-3} {
+            error "$tap moved by [expr {1e3 * $total}] mV only"
         }
-        lappend values $current
+        set fraction {}
+        foreach value $move {
+            lappend fraction [expr {$value / $total}]
+        }
+        set t50 [meas::crossing $delays $fraction 0.5]
+        set t90 [meas::crossing $delays $fraction 0.9]
+        lassign [meas::worst max $fraction] highest
+        figure ${prefix}${tap}_move_mv [expr {1e3 * $total}]
+        figure ${prefix}${tap}_t50_us $t50
+        figure ${prefix}${tap}_t90_us $t90
+        figure ${prefix}${tap}_tau_us [expr {($t90 - $t50) / log(5.0)}]
+        figure ${prefix}${tap}_overshoot_pct [expr {100.0 * ($highest - 1.0)}]
+        lappend fractions $fraction
     }
-    dict set currents $name $values
+    lassign [meas::worst absmax [difference {*}$fractions]] lead lead_index
+    figure ${prefix}tap_lead_pct [expr {100.0 * $lead}]
+    figure ${prefix}tap_lead_at_us [lindex $delays $lead_index]
+
+    foreach line {gnb gpb} {
+        lassign [meas::worst absmax [change [trace v(xdut.$line)]]] shift
+        figure ${prefix}${line}_shift_mv [expr {1e3 * $shift}]
+    }
+
+    # core currents, each positive into its own device
+    set currents {}
+    foreach {name source sign} {mn1 inn 1 mp1 inp -1 mn2 outn 1 mp2 outp -1} {
+        set values {}
+        foreach value [trace i(vsense_$source)] {
+            set current [expr {$sign * $value}]
+            if {$current <= 0} {
+                error "$name current is $current A"
+            }
+            lappend values $current
+        }
+        dict set currents $name $values
+    }
+
+    # the output pulse is the input-side imbalance times G_N plus the split of the
+    # halves times the P input current
+    set outputs {}
+    set inputs {}
+    set splits {}
+    set input_shares {}
+    set halves_shares {}
+    foreach mn1 [dict get $currents mn1] mp1 [dict get $currents mp1] mn2 [dict get $currents mn2] mp2 [dict get $currents mp2] {
+        set gain_n [expr {$mn2 / $mn1}]
+        set gain_p [expr {$mp2 / $mp1}]
+        lappend outputs [expr {$mn2 - $mp2}]
+        lappend inputs [expr {$mn1 - $mp1}]
+        lappend splits [meas::split_db $gain_n $gain_p]
+        lappend input_shares [expr {$gain_n * ($mn1 - $mp1)}]
+        lappend halves_shares [expr {($gain_n - $gain_p) * $mp1}]
+    }
+    lassign [meas::worst absmax [change $outputs]] worst_output worst_index
+    figure ${prefix}output_difference_na [expr {1e9 * $worst_output}]
+    figure ${prefix}output_difference_at_us [lindex $delays $worst_index]
+    figure ${prefix}input_share_na [expr {1e9 * [lindex [after_step $input_shares] $worst_index]}]
+    figure ${prefix}halves_share_na [expr {1e9 * [lindex [after_step $halves_shares] $worst_index]}]
+    lassign [meas::worst absmax [after_step $inputs]] worst_input
+    figure ${prefix}input_difference_na [expr {1e9 * $worst_input}]
+    lassign [meas::worst absmax [after_step $splits]] worst_split
+    figure ${prefix}split_peak_db $worst_split
+
+    figure ${prefix}settled_output_difference_na [expr {1e9 * [lindex [change $outputs] end]}]
+    figure ${prefix}settled_split_db [lindex $splits end]
 }
 
-# the output pulse is the input-side imbalance times G_N plus the halves' split
-# times the P input current
-set outputs {}
-set inputs {}
-set splits {}
-set input_shares {}
-set halves_shares {}
-foreach mn1 [dict get $currents mn1] mp1 [dict get $currents mp1] mn2 [dict get $currents mn2] mp2 [dict get $currents mp2] {
-    set gain_n [expr {$mn2 / $mn1}]
-    set gain_p [expr {$mp2 / $mp1}]
-    lappend outputs [expr {$mn2 - $mp2}]
-    lappend inputs [expr {$mn1 - $mp1}]
-    lappend splits [meas::split_db $gain_n $gain_p]
-    lappend input_shares [expr {$gain_n * ($mn1 - $mp1)}]
-    lappend halves_shares [expr {($gain_n - $gain_p) * $mp1}]
-}
-set output_start [meas::at $times $outputs [expr {$step_time - 10e-6}]]
-set output_after [after_step $outputs]
-set output_change {}
-foreach value $output_after {
-    lappend output_change [expr {$value - $output_start}]
-}
-lassign [meas::worst absmax $output_change] worst_output worst_index
-figure output_difference_na [expr {1e9 * $worst_output}]
-figure output_difference_at_us [lindex $delays $worst_index]
-figure input_share_na [expr {1e9 * [lindex [after_step $input_shares] $worst_index]}]
-figure halves_share_na [expr {1e9 * [lindex [after_step $halves_shares] $worst_index]}]
-lassign [meas::worst absmax [after_step $inputs]] worst_input
-figure input_difference_na [expr {1e9 * $worst_input}]
-lassign [meas::worst absmax [after_step $splits]] worst_split
-figure split_peak_db $worst_split
-
-figure settled_output_difference_na [expr {1e9 * ([lindex $outputs end] - $output_start)}]
-figure settled_split_db [lindex $splits end]
+explain ""
+load feedthrough_down.raw
+lassign [meas::worst absmax [change [trace v(vout)]]] peak
+figure down_step_mv [expr {1e3 * abs($peak)}]
+explain down_
