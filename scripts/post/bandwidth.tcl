@@ -1,5 +1,10 @@
 source [file join [file dirname [info script]] common.tcl]
 
+set gain [logged gain_1k_db]
+if {abs($gain - 20.0) > 0.05} {
+    error "the control search ended at $gain dB, not 20 dB"
+}
+
 set plot [lindex [plots bandwidth.raw] 0]
 set frequencies [raw::real [raw::vector $plot frequency]]
 set gains {}
