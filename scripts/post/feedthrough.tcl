@@ -5,19 +5,19 @@ set reference_time [expr {$step_time - 10e-6}]
 
 # the first point is left out, because the transient operating point carries
 # branch currents of its own there
-proc trace {name} {
+proc waveform {name} {
     global plot
     return [lrange [raw::vector $plot $name] 1 end]
 }
 
-proc load {file} {
+proc read_raw {file} {
     global plot times
     set plot [lindex [plots $file] 0]
-    set times [trace time]
+    set times [waveform time]
 }
 
-load feedthrough.raw
-set output [trace v(vout)]
+read_raw feedthrough.raw
+set output [waveform v(vout)]
 set before [meas::at $times $output $reference_time]
 set deviations {}
 foreach time $times value $output {
@@ -69,7 +69,7 @@ proc explain {prefix} {
     # tap moves from their own bias lines
     set fractions {}
     foreach {tap line} {gn2 gnb gp1 gpb} {
-        set move [change [difference [trace v(xdut.$tap)] [trace v(xdut.$line)]]]
+        set move [change [difference [waveform v(xdut.$tap)] [waveform v(xdut.$line)]]]
         set total [lindex $move end]
         if {abs($total) < 10e-3} {
             error "$tap moved by [expr {1e3 * $total}] mV only"
@@ -93,7 +93,7 @@ proc explain {prefix} {
     figure ${prefix}tap_lead_at_us [lindex $delays $lead_index]
 
     foreach line {gnb gpb} {
-        lassign [meas::worst absmax [change [trace v(xdut.$line)]]] shift
+        lassign [meas::worst absmax [change [waveform v(xdut.$line)]]] shift
         figure ${prefix}${line}_shift_mv [expr {1e3 * $shift}]
     }
 
@@ -101,7 +101,7 @@ proc explain {prefix} {
     set currents {}
     foreach {name source sign} {mn1 inn 1 mp1 inp -1 mn2 outn 1 mp2 outp -1} {
         set values {}
-        foreach value [trace i(vsense_$source)] {
+        foreach value [waveform i(vsense_$source)] {
             set current [expr {$sign * $value}]
             if {$current <= 0} {
                 error "$name current is $current A"
@@ -142,7 +142,7 @@ proc explain {prefix} {
 }
 
 explain ""
-load feedthrough_down.raw
-lassign [meas::worst absmax [change [trace v(vout)]]] peak
+read_raw feedthrough_down.raw
+lassign [meas::worst absmax [change [waveform v(vout)]]] peak
 figure down_step_mv [expr {1e3 * abs($peak)}]
 explain down_
