@@ -1,6 +1,7 @@
 caplog gain law, small-signal gain at 1 kHz over the control range
 .include spice/caplog.spice
 .include benches/fixture.spice
+.include benches/settled.spice
 vsupply vdd 0 {vdd}
 vground vss 0 0
 xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sjin sjout sjout sjinn sjinp sjoutn sjoutp caplog_open
@@ -14,10 +15,6 @@ btemperature temperature 0 v=temper
 
 * the operating point of each ac run stays in the plot before it
 .option keepopinfo
-
-* the power-up transient that gives the operating point integrates by gear, because
-* trapezoidal steps leave ringing capacitor currents of tens of nA in the drain currents
-.option method=gear
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 caplog bias generator loops: N replica, P replica and the V_BIAS element
 .include spice/caplog.spice
 .include benches/fixture.spice
+.include benches/settled.spice
 .param nv=0 ni=0 pv=0 pi=0 ev=0 ei=0
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -1,6 +1,7 @@
 caplog control port loops: V-to-I, common mode, copier feed, copier balance, replica tail
 .include spice/caplog.spice
 .include benches/fixture.spice
+.include benches/settled.spice
 .param vv=0 vi=0 cv=0 ci=0 fv=0 fi=0 bv=0 bi=0 tv=0 ti=0
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -1,6 +1,7 @@
 caplog output loop, return ratio of OA2 with its load
 .include spice/caplog.spice
 .include benches/fixture.spice
+.include benches/settled.spice
 vsupply vdd 0 {vdd}
 vground vss 0 0
 xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sjin sjout senseout sjin sjin sjout sjout caplog_open

@@ -1,6 +1,7 @@
 caplog output noise at 0 dB gain, with the blocks of its budget
 .include spice/caplog.spice
 .include benches/fixture.spice
+.include benches/settled.spice
 .param standby_n=250n standby_p=250n
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -10,10 +11,6 @@ vsense_inp sjin sjinp 0
 vsense_outn sjout sjoutn 0
 vsense_outp sjout sjoutp 0
 btemperature temperature 0 v=temper
-
-* the power-up transient that gives the operating point integrates by gear, because
-* trapezoidal steps leave ringing capacitor currents of tens of nA in the drain currents
-.option method=gear
 
 * output amplifier alone as a follower, R_OUT carrying no current
 vamp_in amp_in 0 dc {vdd/2} ac 1

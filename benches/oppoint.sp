@@ -1,6 +1,7 @@
 caplog operating points at the control ends, -20, 0 and +20 dB, and at the signal peaks
 .include spice/caplog.spice
 .include benches/fixture.spice
+.include benches/settled.spice
 vsupply vdd 0 {vdd}
 vground vss 0 0
 xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sjin sjout sjout sjinn sjinp sjoutn sjoutp caplog_open
@@ -8,10 +9,6 @@ vsense_inn sjin sjinn 0
 vsense_inp sjin sjinp 0
 vsense_outn sjout sjoutn 0
 vsense_outp sjout sjoutp 0
-
-* the power-up transient that gives the operating point integrates by gear, because
-* trapezoidal steps leave ringing capacitor currents of tens of nA in the drain currents
-.option method=gear
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 caplog distortion, 1 kHz at 0 dB with 0.5 Vpp out, at +20 dB with 0.5 Vpp out and at -20 dB with 1.2 Vpp in, mid-code trim
 .include spice/caplog.spice
 .include benches/fixture.spice
+.include benches/settled.spice
 vsupply vdd 0 {vdd}
 vground vss 0 0
 xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss caplog

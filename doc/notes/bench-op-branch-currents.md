@@ -4,4 +4,4 @@ With one drain pin per core device, the gainlaw and noise benches read the four 
 
 The operating point of every bench is the state at the end of the 1 ms power-up transient (`optran`), and ngspice keeps that transient's last matrix as the operating point. With trapezoidal integration the capacitor currents of that last step still ring by tens of nA while the node voltages have settled, and a 0 V source in series with a large drain carries the device's share of that ringing. A transient of 3 ms from the same state ends with the pin currents equal to the device currents, and a single device biased by ideal sources shows no difference at all.
 
-The benches that read currents from an operating point (gainlaw, noise, oppoint) now integrate the power-up transient by gear (`.option method=gear`), which damps the ringing: the pin currents then agree with the device currents within 0.3 pA, and the halves row is 0.087 dB again at tt. Benches that judge transient waveforms keep the default integration.
+The benches that read currents from an operating point (gainlaw, noise, oppoint) now integrate the power-up transient by gear (benches/settled.spice), which damps the ringing: the pin currents then agree with the device currents within 0.3 pA, and the halves row is 0.087 dB again at tt. Benches that judge transient waveforms keep the default integration.
