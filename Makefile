@@ -4,7 +4,7 @@ LEAVES := ota_ab gain_core bias_gen ctrl_port trim_dac
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 TYPICAL := function gainlaw thd trim noise bandwidth headroom power loop_vtoi loop_tia loop_bias loop_ctrl startup feedthrough quiet
 
-.PHONY: all netlists test typical signoff slope oppoint clean
+.PHONY: all netlists test typical signoff slope density oppoint clean
 
 all: netlists
 
@@ -35,6 +35,15 @@ slope: build/xschem/gain_core.spice
 	cd build/slope && ngspice -b $(CURDIR)/benches/slope_factor.sp > slope.log 2>&1
 	@grep -q '^-40 C' build/slope/slope.log || { echo "slope sweep failed, see build/slope/slope.log"; exit 1; }
 	@grep '|' build/slope/slope.log
+
+# current ratio of core-type pairs for a 0.1 V gate step against current, geometry and temperature
+density:
+	@mkdir -p build/density
+	@printf "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nsetcs sourcepath = ( \$$sourcepath '$(PDK_ROOT)' )\n" > build/density/.spiceinit
+	cd build/density && ngspice -b $(CURDIR)/benches/density.sp > density.log 2>&1
+	@! grep -q -i -e 'failed' -e 'error' build/density/density.log || { echo "density sweep failed, see build/density/density.log"; exit 1; }
+	@test `grep -c '^[np][0-9].* | .* | .* | .* | ' build/density/density.log` -eq 48 || { echo "density sweep incomplete, see build/density/density.log"; exit 1; }
+	@grep '|' build/density/density.log
 
 oppoint: netlists
 	tclsh scripts/doc/oppoint.tcl
