@@ -341,7 +341,7 @@ C {lab_pin.sym} 3660 -280 0 1 {name=l161 lab=DNR}
 C {lab_pin.sym} 3620 -250 0 0 {name=l162 lab=GNREP}
 C {lab_pin.sym} 3660 -220 0 1 {name=l163 lab=ENREF}
 C {lab_pin.sym} 3660 -250 0 1 {name=l164 lab=ENREF}
-T {five of the twenty core fingers} 3680 -290 0 0 0.2 0.2 {}
+T {five of the forty core fingers} 3680 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3640 -100 0 0 {name=RQN W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3640 -130 0 1 {name=l165 lab=GNB}
 C {lab_pin.sym} 3640 -70 0 1 {name=l166 lab=GNREP}
@@ -375,7 +375,7 @@ C {lab_pin.sym} 4180 -220 0 1 {name=l178 lab=DPR}
 C {lab_pin.sym} 4140 -250 0 0 {name=l179 lab=GPREP}
 C {lab_pin.sym} 4180 -280 0 1 {name=l180 lab=EPREF}
 C {lab_pin.sym} 4180 -250 0 1 {name=l181 lab=EPREF}
-T {ten of the forty core fingers} 4200 -290 0 0 0.2 0.2 {}
+T {ten of the eighty core fingers} 4200 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4160 -100 0 0 {name=RQP W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4160 -130 0 1 {name=l182 lab=GPB}
 C {lab_pin.sym} 4160 -70 0 1 {name=l183 lab=GPREP}
