@@ -1,10 +1,10 @@
 .subckt tia SJOUT SENSE VMID VOUT IB VDD VSS
 
 * output resistor, equal to R_IN
-XROUT VOUT SJOUT VSS sky130_fd_pr__res_high_po W=1 L=306.7 mult=1 m=1
+XROUT VOUT SJOUT VSS sky130_fd_pr__res_high_po W=1 L=460 mult=1 m=1
 
-* 1.8 pF across R_OUT cancels the SJOUT pole and puts the R_OUT*C_F pole at 880 kHz
-XCF VOUT SJOUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1 m=1
+* 1.2 pF across R_OUT cancels the SJOUT pole and puts the R_OUT*C_F pole at 880 kHz
+XCF VOUT SJOUT sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 mult=1 m=1
 
 XOA2 VMID SENSE VOUT CP CN IB VDD VSS ota_ab
 
