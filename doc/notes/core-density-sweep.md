@@ -1,6 +1,6 @@
 # Current density of the core devices
 
-A pair of core-type devices with a common source and a fixed gate step of 0.1 V follows the exponential law only where the current ratio of the pair does not depend on the current. At ±20 dB the log and antilog devices of a half carry currents a decade apart, so the ratio must hold from the standby current of the smaller device to the signal peak of the larger one. For the schematic core that is about 80 nA to 6.8 uA.
+A pair of core-type devices with a common source and a fixed gate step of 0.1 V follows the exponential law only where the current ratio of the pair does not depend on the current. At ±20 dB the log and antilog devices of a half carry currents a decade apart, so the ratio must hold from the standby current of the smaller device to the signal peak of the larger one. For one 400/0.5 or 800/0.5 device at 0.25 uA of standby current and a 6 uA signal peak that is about 80 nA to 6.8 uA.
 
 The sweep (`make density`, deck benches/density.sp, tt models) steps the gate of the lower device of each pair and reads the ratio of the two drain currents in dB against the lower device's current. The drains sit at the core's own drain-source voltages, 0.2 V for the nfet and 0.5 V for the pfet, and every body is tied to its source. Name suffixes give the length (l), the finger width (f) or both; the plain names have 20 um fingers and L=0.5. The last column is the gate-source voltage magnitude at 250 nA, which sets the gate levels of the core.
 
