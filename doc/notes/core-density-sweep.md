@@ -2,7 +2,7 @@
 
 A pair of core-type devices with a common source and a fixed gate step of 0.1 V follows the exponential law only where the current ratio of the pair does not depend on the current. At ±20 dB the log and antilog devices of a half carry currents a decade apart, so the ratio must hold from the standby current of the smaller device to the signal peak of the larger one. For one 400/0.5 or 800/0.5 device at 0.25 uA of standby current and a 6 uA signal peak that is about 80 nA to 6.8 uA.
 
-The sweep (`make density`, deck benches/density.sp, tt models) steps the gate of the lower device of each pair and reads the ratio of the two drain currents in dB against the lower device's current. The drains sit at the core's own drain-source voltages, 0.2 V for the nfet and 0.5 V for the pfet, and every body is tied to its source. Name suffixes give the length (l), the finger width (f) or both; the plain names have 20 um fingers and L=0.5. The last column is the gate-source voltage magnitude at 250 nA, which sets the gate levels of the core.
+The sweep (`make density`, deck benches/density.sp, tt models) steps the gate of the lower device of each pair and reads the ratio of the two drain currents in dB against the lower device's current. The drains sit at the core's own drain-source voltages, 0.2 V for the nfet and 0.5 V for the pfet, and every body is tied to its source. Each name gives the width in um, followed by the length or finger width where it differs from the core's L=0.5 and 20 um fingers. The last column is the gate-source voltage magnitude at 250 nA, which sets the gate levels of the core.
 
 | Pair | T (C) | 3 nA | 10 nA | 30 nA | 100 nA | 300 nA | 1 uA | 3 uA | 6 uA | 100 nA minus 3 uA | V_GS at 250 nA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -63,6 +63,6 @@ The nfet pair loses 1.7 dB between 100 nA and 3 uA at 27 C and 3.2 dB at -40 C, 
 
 ## pfet_01v8
 
-The pfet pair has two regions of nearly constant ratio, about 25 dB at a few nanoamperes and about 15 dB at high density (27 C), and the transition between them lies across the core's current range for the core device. Width only moves the curve along the current axis. Finger width, including the narrow-width model bins, leaves the transition in place. A longer channel moves it to lower current: at L=8 the ratio of an 800 um pair stays within 0.7 dB from 100 nA to 3 uA at -40 C and within 0.4 dB from 300 nA to 3 uA at 27 C. At 85 C no geometry in the sweep stays flat over a decade, and the L=8 pair still loses 2.9 dB between 100 nA and 3 uA.
+The pfet pair has two regions of nearly constant ratio, about 25 dB at a few nanoamperes and about 15 dB at high density (27 C), and for the core device the transition between them lies across the core's current range. Width only moves the curve along the current axis. Finger width, including the narrow-width model bins, leaves the transition in place. A longer channel moves it to lower current: at L=8 the ratio of an 800 um pair stays within 0.7 dB from 100 nA to 3 uA at -40 C and within 0.4 dB from 300 nA to 3 uA at 27 C. At 85 C no geometry in the sweep stays flat over a decade, and the L=8 pair still loses 2.9 dB between 100 nA and 3 uA.
 
 The flat region at high density has a price in gate voltage. An 800/8 pair needs 0.19 V more V_SG than the core device at 250 nA and 27 C, and 0.18 V more at -40 C. A 200/8 pair, whose flat region runs from 100 nA to 1 uA at 27 C, needs 0.27 V more at 27 C and 0.25 V more at -40 C. The deep subthreshold region at low density would need devices hundreds of times wider than the core devices.

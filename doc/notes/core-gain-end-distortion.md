@@ -32,7 +32,7 @@ Other rows at tt: the vtoi loop missed its row with 44.8 deg (57.4 deg before) a
 
 ## Attempt 3: R_IN and R_OUT at 150 kOhm on top of attempt 2
 
-Raising R_IN and R_OUT together cuts the signal current again, to 4 uA at 0.6 V. The noise terms were scaled by hand before the change, with r the resistor factor and s the standby factor. In noise power the resistor terms grow as r, the core's shot and flicker terms as r²s, and the one-gate networks (R_TN, the copier, R_SYM), which the budget does not carry, as r²s². From attempt 2 at ss_cold this gave 29.1 uVrms and a budget error of 1.15 dB for r = 1.5. A factor of 2 would have put the budget error near 1.6 dB at tt and outside its 1.5 dB window, and three core units with r = 1 near 1.6 dB at ss_cold.
+Raising R_IN and R_OUT together cuts the signal current again, to 4 uA at 0.6 V. The noise terms were scaled by hand before the change, with r the resistor factor and s the standby factor. In noise power the resistor terms grow as r, the core's shot and flicker terms as r²s, and the one-gate networks (R_TN, the copier, R_SYM), which the budget does not carry, as r²s². From attempt 2 at ss_cold this gave 29.1 uVrms and a budget error of 1.15 dB for r = 1.5. With r = 2 the budget error would have been near 1.6 dB at tt and outside its 1.5 dB window, and with three core units (s = 3, r = 1) near 1.6 dB at ss_cold.
 
 R_IN and R_OUT are res_high_po 460/1 (149.8 kOhm at tt in the noise bench). C_F is 1.2 pF, so that R_OUT times C_F stays at 880 kHz. OA1's Miller capacitors follow the loop gain: at 19.2 pF the vtoi loop kept only 45.1 deg at ff_hot and 47.6 deg at ss_cold, so they are 25.6 pF, with R_Z unchanged so that the Miller zero moves down with the SJIN pole.
 
@@ -58,7 +58,7 @@ Function, gain law, halves, headroom, power, pm_ctrl, start-up and quiet stay wi
 
 ## Circuit means
 
-No circuit that holds the P half on one exponential was built. The error is a gain that depends on the P half's current, and its correction must scale with ln G and change sign with it. A copier whose replicas carried the core's instantaneous currents would follow the N half, whose currents fall when the P half conducts, so it would need an inverting path in the copier's amplifiers. A source resistor in the P device that carries the smaller current corrects one gain end and doubles the error at the other. A standby current that grows with |VC - VCREF| would cut the excursion at the ends without adding noise at 0 dB, but it needs the control voltage in bias_gen and a rectifier that the blocks do not have. Each of these changes the control port or adds a block.
+No circuit that holds the P half on one exponential was built. The error is a gain that depends on the P half's current, and its correction must scale with ln G and change sign with it. A copier whose replicas carried the core's instantaneous currents would follow the N half, whose currents fall when the P half conducts, so it would need an inverting path in the copier's amplifiers. A source resistor in the P device that carries the smaller current corrects one gain end and adds to the error at the other. A standby current that grows with |VC - VCREF| would cut the excursion at the ends without adding noise at 0 dB, but it needs the control voltage in bias_gen and a rectifier that the blocks do not have. Each of these changes the control port or adds a block.
 
 ## Result
 
