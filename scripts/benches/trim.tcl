@@ -122,5 +122,8 @@ foreach file {trim_tone_chosen.raw trim_tone_mid.raw} {
 puts [format "trim_code = %d" $chosen]
 puts [format "symmetry_mid_mv = %.6g" [expr {1e3 * [lindex $errors 0]}]]
 puts [format "symmetry_trimmed_mv = %.6g" [expr {1e3 * [lindex $errors $index]}]]
+foreach code {7 15} {
+    puts [format "symmetry_code%d_mv = %.6g" $code [expr {1e3 * [lindex $errors [lsearch -exact $codes $code]]}]]
+}
 puts [format "thd_trimmed_pct = %.6g" [lindex $results 0]]
 puts [format "thd_untrimmed_pct = %.6g" [lindex $results 1]]
