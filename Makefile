@@ -2,9 +2,10 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ota_ab gain_core bias_gen ctrl_port trim_dac
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CORES ?= 2
 TYPICAL := function gainlaw thd trim noise bandwidth headroom power loop_vtoi loop_tia loop_bias loop_ctrl startup feedthrough quiet
 
-.PHONY: all netlists test typical signoff slope oppoint clean
+.PHONY: all netlists test typical signoff crossings slope oppoint clean
 
 all: netlists
 
@@ -27,6 +28,11 @@ typical: netlists
 
 signoff: netlists
 	signoff run signoff/caplog.toml
+
+# each block's shortest bench at the crossings of the ranges; only the spec check
+# runs, because this configuration includes no locked limits for the lock check
+crossings: netlists
+	signoff run -j $(CORES) --only spec crossings/caplog.toml
 
 # slope factor of one core nfet and pfet against current at -40, 27 and 85 C
 slope: build/xschem/gain_core.spice
