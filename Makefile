@@ -32,7 +32,7 @@ signoff: netlists
 # each block's shortest bench at the crossings of the ranges; only the spec check
 # runs, because this configuration includes no locked limits for the lock check
 crossings: netlists
-	signoff run -j $(CORES) --only spec crossings/caplog.toml
+	signoff run -j $(CORES) --only spec crossings/caplog_crossings.toml
 
 # slope factor of one core nfet and pfet against current at -40, 27 and 85 C
 slope: build/xschem/gain_core.spice
