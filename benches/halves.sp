@@ -1,6 +1,7 @@
 caplog halves, N and P half-gains from the idle core currents at the controls that give -20 and +20 dB
 .include spice/caplog.spice
 .include benches/fixture.spice
+.include benches/settled.spice
 vsupply vdd 0 {vdd}
 vground vss 0 0
 xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sjin sjout sjout sjinn sjinp sjoutn sjoutp caplog_open
@@ -11,11 +12,9 @@ vsense_inp sjin sjinp 0
 vsense_outn sjout sjoutn 0
 vsense_outp sjout sjoutp 0
 
-.option keepopinfo
 
-* the power-up transient integrates by gear, as in the gain-law bench, because
-* trapezoidal steps leave tens of nA of capacitor ringing in the drain currents
-.option method=gear
+* the operating point of each ac run stays in the plot before it
+.option keepopinfo
 
 .control
 set num_threads=1
