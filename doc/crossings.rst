@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The locked corners pair slow transistors with the cold end, the low supply and high resistors and capacitors, and fast transistors with the hot end, the high supply and low passives. The crossings configuration, ``crossings/caplog_crossings.toml``, pairs them the other ways and runs each block's shortest bench once at each crossing. It has the same ``[library]`` and ``[spice]`` as ``signoff/caplog.toml``, and its rows copy the limits of the locked rows of the same names. ``make crossings`` runs it with two cores and only the spec check, outside CI, and fails when a row fails or a bench cannot run.
+The locked corners pair slow transistors with the cold end, the low supply and high resistors and capacitors, and fast transistors with the hot end, the high supply and low passives. The crossings configuration, ``crossings/caplog_crossings.toml``, pairs them the other ways and runs each block's shortest bench once at each crossing. It has the same ``[library]`` and ``[spice]`` as ``signoff/caplog.toml``, and its rows copy the limits of the locked rows of the same names. ``make crossings`` runs it on ``CORES`` cores (two unless set) with only the spec check, outside CI, and fails when a row fails or a bench cannot run.
 
 Corners
 -------
@@ -15,7 +15,7 @@ ss_cold_low_rc     ss      1.62 V -40 C  low
 ff_hot_high_rc     ff      1.62 V 85 C   high
 ================== ======= ====== ====== ===================
 
-ff_hot_low_vdd is the locked ff_hot at 1.62 V. The two crossings of passives against transistors are also at 1.62 V. Both were run at 1.98 V as well (see below), and 1.62 V gave the slower start-up at both and the smaller control-port margin at ss. At ff with high passives the loop margins differ by 1.2 degrees or less between the two supplies, while start-up takes 61 us longer at 1.62 V.
+ff_hot_low_vdd is the locked ff_hot at 1.62 V. The two crossings of passives against transistors are also at 1.62 V; both were also run at 1.98 V for the loop margins of OA1 and the control port and for start-up (see below).
 
 Benches
 -------
@@ -40,33 +40,32 @@ The slope, the untrimmed THD, the picked code and the symmetry errors are printe
 Results
 -------
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells with junction areas and estimated wire loads, SPICE above them), from one ``make crossings`` at commit b08a842, which ran ``signoff run -j 2 --only spec crossings/caplog_crossings.toml``. None comes from the model or an extracted layout.
+Every figure below comes from the schematic (xschem netlists of the leaf cells with junction areas and estimated wire loads, SPICE above them), from one ``make crossings CORES=3`` at commit 5684502, which ran ``signoff run -j 3 --only spec crossings/caplog_crossings.toml`` and passed its spec check. None comes from the model or an extracted layout.
 
 ===================== ============== ================== ============== ============== ==============
 Row                   Limit          ss_cold_nominal_rc ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc
 ===================== ============== ================== ============== ============== ==============
-function              at least 30 dB 46.73 dB           32.34 dB       46.55 dB       32.62 dB
+function              at least 30 dB 47.28 dB           32.51 dB       47.09 dB       32.77 dB
 gain_lo               at most -20 dB -35.96 dB          -24.47 dB      -35.80 dB      -24.66 dB
-gain_hi               at least 20 dB 35.41 dB           24.27 dB       35.27 dB       24.47 dB
-gain_law              at most 0.5 dB 0.093 dB           0.049 dB       0.092 dB       0.048 dB
+gain_hi               at least 20 dB 35.41 dB           24.27 dB       35.28 dB       24.47 dB
+gain_law              at most 0.5 dB 0.093 dB           0.049 dB       0.092 dB       0.046 dB
 halves                at most 0.5 dB 0.386 dB           0.046 dB       0.384 dB       0.039 dB
 slope                 printed        47.34 dB/V         32.53 dB/V     47.16 dB/V     32.79 dB/V
-pm_vtoi               at least 45    54.1 deg           58.8 deg       48.0 deg       66.5 deg
-pm_tia                at least 45    61.5 deg           58.0 deg       56.5 deg       67.1 deg
-startup               at most 500 us 304.4 us           213.0 us       231.8 us       392.5 us
-pm_ctrl               at least 45    46.0 deg           54.7 deg       34.3 deg,      58.0 deg
-                                                                       missed
-thd_trimmed           at most 0.5 %  0.091 %            0.083 %        0.071 %        0.141 %
-thd_untrimmed         printed        0.091 %            0.083 %        0.071 %        0.141 %
+pm_vtoi               at least 45    51.9 deg           55.2 deg       48.2 deg       64.8 deg
+pm_tia                at least 45    55.3 deg           51.3 deg       49.8 deg       60.8 deg
+startup               at most 500 us 297.1 us           225.9 us       224.1 us       389.7 us
+pm_ctrl               at least 45    56.2 deg           57.3 deg       53.6 deg       60.3 deg
+thd_trimmed           at most 0.5 %  0.052 %            0.052 %        0.040 %        0.089 %
+thd_untrimmed         printed        0.052 %            0.052 %        0.040 %        0.089 %
 trim_code             printed        0                  0              0              0
-symmetry_mid          printed        -0.269 mV          -0.240 mV      -0.272 mV      -0.234 mV
-symmetry_code7        printed        14.65 mV           14.71 mV       14.59 mV       14.84 mV
-symmetry_code15       printed        -13.56 mV          -13.78 mV      -13.52 mV      -13.89 mV
+symmetry_mid          printed        -0.188 mV          -0.177 mV      -0.189 mV      -0.169 mV
+symmetry_code7        printed        10.37 mV           10.63 mV       10.32 mV       10.78 mV
+symmetry_code15       printed        -9.35 mV           -9.70 mV       -9.31 mV       -9.83 mV
 ===================== ============== ================== ============== ============== ==============
 
-The worst case of each loop bench is: pm_vtoi with VIN at its positive peak, at VC - VCREF = -0.75 V at three crossings and at -0.5 V at ff_hot_low_vdd, pm_tia at 0 dB idle, and pm_ctrl in the balance loop at +0.75 V (ss_cold_nominal_rc), the V-to-I loop at -0.75 V (both ff crossings) and the feed loop at -0.75 V (ss_cold_low_rc).
+The worst case of each loop bench is: pm_vtoi at VC - VCREF = -0.75 V, idle at both ss crossings and with VIN at its positive peak at both ff crossings; pm_tia at 0 dB idle at every crossing; pm_ctrl in the copier's balance loop at +0.75 V at both ss crossings and in the V-to-I loop at -0.75 V at both ff crossings.
 
-Without mismatch the symmetry bench picks code 0000, whose even part differs from that of mid-code by 0.1 to 0.5 uV. Both codes apply no correction, so the trimmed and untrimmed THD agree. Operating points come from the 1 ms power-up transient set in ``[spice]``, so signoff notes for every bench that the operating point converged through ngspice's transient fallback.
+Without mismatch the symmetry bench picks code 0000, whose even part differs from that of mid-code by less than 0.4 uV. Both codes apply no correction, so the trimmed and untrimmed THD agree. Operating points come from the 1 ms power-up transient set in ``[spice]``, so signoff notes for every bench that the operating point converged through ngspice's transient fallback.
 
 Both passive crossings at 1.98 V
 --------------------------------
@@ -74,24 +73,21 @@ Both passive crossings at 1.98 V
 ======================== ============== ==============
 Row                      ss_cold_low_rc ff_hot_high_rc
 ======================== ============== ==============
-pm_ctrl                  40.6 deg       57.8 deg
-pm_vtoi                  48.0 deg       65.3 deg
-startup                  225.9 us       331.7 us
+pm_ctrl                  54.2 deg       60.1 deg
+pm_vtoi                  47.1 deg       62.3 deg
+startup                  215.4 us       393.8 us
 ======================== ============== ==============
 
-The ss_cold_low_rc figures come from ``signoff sim crossings/caplog_crossings.toml BENCH --corner ss_cold_low_rc --at vdd=1.98`` at commit b08a842. The ff_hot_high_rc figures come from ``make crossings`` at commit f08ead3, where that corner was at 1.98 V. That run also gave function 32.65 dB, gain_lo -24.59 dB, gain_hi 24.58 dB, gain_law 0.017 dB, halves 0.036 dB, pm_tia 67.4 deg and thd_trimmed 0.128 % there, and the same figures as above at the other three crossings.
+These figures come from ``signoff sim crossings/caplog_crossings.toml BENCH --corner CORNER --at vdd=1.98`` at commit 5684502. Against the same crossings at 1.62 V (table above): at ss_cold_low_rc, 1.62 V gives the slower start-up (224.1 against 215.4 us) and the smaller pm_ctrl (53.6 against 54.2 deg), and 1.98 V the smaller pm_vtoi (47.1 against 48.2 deg). At ff_hot_high_rc, 1.98 V gives the slower start-up (393.8 against 389.7 us) and the smaller margins (pm_ctrl 60.1 against 60.3 deg, pm_vtoi 62.3 against 64.8 deg). No row is missed at either supply. The other rows were not run at 1.98 V at these crossings.
 
 Misses
 ------
 
-pm_ctrl at ss_cold_low_rc
-~~~~~~~~~~~~~~~~~~~~~~~~~
+None at commit 5684502. The first crossings run, at commit b08a842 on the one-unit core, missed pm_ctrl at ss_cold_low_rc with 34.3 degrees in the copier's feed loop at -0.75 V; the same bench on the two-unit core with the tap sections (commit 52489c5) gave 31.2 degrees there and 42.0 degrees in the balance loop at +0.75 V. The cause was the MIM capacitors' low corner, which put the feed loop's crossover onto a resonance next to the crossover of the control port's V-to-I loop. The copier's Miller capacitors were raised from 4.4 to 9.8 pF (feed) and from 5 to 8.5 pF (balance), which gives 53.6 degrees at that crossing and 58.1 degrees at the locked ss_cold. The runs and the figures are in the design note *Copier margin at ss, -40 C with low capacitors*.
 
-The control port's feed loop at VC - VCREF = -0.75 V has 34.3 degrees at 318 kHz, and its balance loop at +0.75 V has 43.3 degrees at 36 kHz. The cause is the MIM capacitors' low corner: with the kit's parameter files swapped one at a time in copies of that run's deck, low resistors with nominal capacitors give 57.4 and 46.0 degrees, and nominal resistors with low capacitors give 34.6 and 43.4 degrees. In the copy with nominal resistors and low capacitors, the feed loop's return ratio at -0.75 V has a peak of about 1.2 dB near 220 kHz, where its phase falls from -92 to -150 degrees between 178 and 282 kHz, and the lower capacitance lifts the loop gain by 1.5 dB so that the crossover lands on it. In further copies, holding SUM, the input of the control port's V-to-I loop, at its operating point for AC removes the peak and leaves 86.2 and 82.1 degrees. Holding GNB or GN2 leaves 48 degrees in the feed loop, and holding D0 (the replica tail loop) changes neither margin. Both copier loops therefore lose their margin through the V-to-I loop, which drives the tap lines that the replica N pairs hang from and crosses over at 282 kHz at -0.75 V in that copy. The figures and the runs that made them are in the design note *Copier margin at ss, -40 C with low capacitors*.
-
-The case cannot be kept as a row of ``signoff/caplog.toml``, because ``at`` sets the supply, the temperature and parameters but not the kit's resistor and capacitor corners, and a corner added there would run every row. It stays the pm_ctrl row of the crossings configuration, and it is open until the control port is mended.
+The case cannot be kept as a row of ``signoff/caplog.toml``, because ``at`` sets the supply, the temperature and parameters but not the kit's resistor and capacitor corners, and a corner added there would run every row. It stays the pm_ctrl row of the crossings configuration.
 
 Near the limits
 ~~~~~~~~~~~~~~~
 
-No other row is missed. pm_vtoi at ss_cold_low_rc (48.0 deg) lies 3 degrees above its limit, and start-up at ff_hot_high_rc (392.5 us) is slower than at any locked corner (361.6 us at ss_cold from ``signoff sim signoff/caplog.toml startup --corner tt,ss_cold,ff_hot`` at commit b08a842).
+pm_vtoi at ss_cold_low_rc lies 3.2 degrees above its limit at 1.62 V (48.2 deg) and 2.1 degrees at 1.98 V (47.1 deg), and pm_tia there (49.8 deg at 1.62 V) 4.8 degrees. Start-up at ff_hot_high_rc (389.7 us at 1.62 V, 393.8 us at 1.98 V) is slower than at any locked corner (361.1 us at ss_cold in the sign-off run at commit 5684502).

@@ -61,3 +61,45 @@ The architecture was reviewed before any circuit was drawn, by reviewers who had
 Checked without a fault: junction leakage of the wells at 85 C against the core currents, the trim range against the expected symmetry error, OA2's output device for 66 uA near the rail at ss_cold, and the verification time of the mismatch run spread over the cores.
 
 Noted without a row: threshold mismatch does not scale with temperature while the PTAT trim does, so a sample trimmed at 27 C keeps part of its symmetry error at -40 and 85 C.
+
+Review of the first circuit
+---------------------------
+
+With every locked row met on the schematic at the three corners, the netlists, operating points and waveforms of the first circuit were read against the plan's sections on corners and mismatch, layout, model and datasheet, and runs outside CI at tt added the distortion away from 0 dB. DR10 to DR14 came from that review. DR11 and DR12 concern the behavioural model, which is not built yet, so their cover is still open and listed in ``signoff/pending``. DR15 concerns the layout and is recorded with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR10
+     - blocker
+     - At tt, 1 kHz, THD was 4.8 % at +20 dB with 0.5 Vpp out and 10.1 % at -20 dB with 1.2 Vpp in, against 0.09 % at 0 dB. The kit's pfet_01v8 leaves the exponential law over the P half's current range, so at the gain ends the P half's gain sags at its signal peak while the copier matches the halves only at standby.
+     - The standby current was doubled at the same density (two units per core device) and R_IN and R_OUT raised to 150 kOhm, so the signal swing against the standby current is a third of what it was, with OA1's Miller capacitors at 25.6 pF. THD at the ends is now 4.9 and 2.0 % at tt and 5.7 % at worst (-20 dB, ss_cold), so the project row thd_ends (1 %) stays open. A P pair at L=8, whose ratio is flat at -40 and 27 C, made the copier's loops oscillate and costs 0.25 V of P gate room. The attempts are in the design note *Gain-end distortion of the core*.
+     - ``thd`` at -20, 0 and +20 dB at every corner, row thd_ends; ``make density`` with the design note *Current density of the core devices*.
+   * - DR11
+     - blocker
+     - The core's idle current ratio and the whole VCA's 1 kHz gain differ by 0.4 to 1.6 dB at +/-0.5 V, so a model whose slope comes from a DC current sweep misses the model row at every corner.
+     - The model's slope and the halves' weights are to come from a small-signal run with both halves at their standby split, checked against the whole VCA's slope.
+     - The model bench, not built yet (``signoff/pending``: model, caplog:spec:model).
+   * - DR12
+     - major
+     - A single asymmetry fitted at 0 dB gives the model about 0.1 % THD at +/-20 dB, where the transistors give several percent.
+     - The model's half-gain asymmetry is to follow control and level, fitted at -0.5, 0 and +0.5 V, and its even part of the DC transfer printed beside the transistors'.
+     - The model bench, not built yet (``signoff/pending``: model).
+   * - DR13
+     - major
+     - A 0 to +20 dB control step gave a 47 mV pulse at tt and 90 mV at ss_cold. Two thirds of it came from the input side: GP1 moves MP1's current at once while OA1 must move EN to follow. The rest came from the copier lagging GN2 and overshooting.
+     - The gates of the tap copies in ctrl_port are low-passed (1.1 MOhm and 6.3 pF, about 7 us), so both taps move slowly and together. Matching the N tap to the copier alone left 35 mV at tt. On the present circuit (sign-off run at commit 5684502) the step gives 9.8, 22.0 and 6.7 mV at tt, ss_cold and ff_hot, so the stretch row is missed at ss_cold, where 9.2 mV is the settled shift of the halves' static split. The model's tap responses come with the model.
+     - ``feedthrough`` at every corner, printing the taps' timing, the four core currents and the input and halves shares of the pulse, with the step back down printed beside it; design note *Control-step feedthrough*.
+   * - DR14
+     - major
+     - The gain-law and noise benches read devices inside gain_core by instance name, which extraction renumbers, and the four core currents cannot be recovered from EN, EP, SJIN and SJOUT.
+     - gain_core has one drain pin per device (SJINN, SJINP, SJOUTN, SJOUTP), joined in caplog_open. Benches read the four currents from 0 V sources on those pins, and the noise post sums every generator of a type under a block. No bench or script names a device inside gain_core or bias_gen.
+     - ``gainlaw``, ``halves`` and ``noise`` on the schematic; on the extracted core once it is drawn.
+
+The corners were also crossed outside CI (``make crossings``, results in ``doc/crossings.rst``). At ss, -40 C with low capacitors the control port's copier loops had 31 degrees; their Miller capacitors were raised to 9.8 and 8.5 pF (design note *Copier margin at ss, -40 C with low capacitors*). The copier's replicas were matched against the core in a 20-sample run at tt (row halves_mismatch, bench ``halves``).

@@ -83,3 +83,16 @@ The quiet row measures the bias and tap gates 60 to 90 µs after a 0.25 V step a
 | startup settle_us | startup | 272.9 | 361.2 | not run | 302.2, 361.6 |
 
 The "before" figures come from the same benches on the cells without the RC sections, at the corners listed. Only thd_ends is missed, as before. At VC − VCREF = ±0.75 V the V-to-I loop gains 1.1 to 2.4 degrees, and the common-mode loop gains 4.1 to 6.8 degrees at every control point and corner, because the RC sections load O1 and O2 a little above 20 kHz. At idle, where it has more than 86 degrees, the V-to-I loop loses up to 1.7 degrees. The worst margin at ss_cold is the balance loop at +0.75 V, 48.6 degrees with and without the sections. The 20.2 degrees at tt before the change and the bandwidth reading of 0.415 dB are wrong ac solutions, described in the note Single wrong ac solutions after the transient operating point. The noise bench gives 3.11 µVrms for ctrl_port with and without the sections.
+
+## With the two-unit core and 150 kOhm resistors
+
+Doubling the standby current and raising R_OUT by half triples I_S times R_OUT, so both the transient and the settled parts of the pulse grow. With the 7 us sections, and the copier's Miller capacitors at 9.8 and 8.5 pF (design note Copier margin at ss, -40 C with low capacitors), the feedthrough bench of the sign-off run at commit 5684502 gives:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| step_mv | 9.76 | 21.95 | 6.66 |
+| settled_shift_mv | 0.83 | 9.17 | -0.86 |
+| down_step_mv | 35.9 | 61.0 | 26.2 |
+| gn2_t50_us, gp1_t50_us | 24.8, 25.0 | 32.6, 32.7 | 19.3, 19.4 |
+
+At ss_cold the settled shift is the static split of the halves at +20 dB (0.31 dB, 56 nA of output difference), which no lag removes, so the stretch row is missed there by 2.0 mV. Lengthening the sections to 1.65 MOhm (about 10.5 us) gave 16.7 mV at ss_cold, but the quiet row, which reads the bias and tap gates 60 to 90 us after a 0.25 V step, then read 0.83 mV against its 1 mV limit, so the 7 us sections were kept. The step back down, from +20 to 0 dB, gives a larger pulse at every corner (printed as down_step_mv, no row); its taps move faster (gn2 t50 of 8.5 us at tt against 24.8 us for the step up). Its cause has not been studied.
