@@ -30,9 +30,17 @@ signoff: netlists
 	signoff run signoff/caplog.toml
 
 # each block's shortest bench at the crossings of the ranges; only the spec check
-# runs, because this configuration includes no locked limits for the lock check
+# runs, because this configuration includes no locked limits for the lock check.
+# The two passive crossings are then run again at 1.98 V for the loop margins of
+# OA1 and the control port and for start-up, which move with the supply.
 crossings: netlists
 	signoff run -j $(CORES) --only spec crossings/caplog_crossings.toml
+	signoff sim -j $(CORES) --out build/signoff/caplog_crossings_1v98 \
+	  --corner ss_cold_low_rc,ff_hot_high_rc --at vdd=1.98 \
+	  crossings/caplog_crossings.toml loop_vtoi loop_ctrl startup \
+	  > build/signoff/caplog_crossings_1v98.log 2>&1; status=$$?; \
+	  cat build/signoff/caplog_crossings_1v98.log; test $$status -eq 0
+	@test `grep -c '^row .*, met on the schematic' build/signoff/caplog_crossings_1v98.log` -eq 3 || { echo "not every row is met at 1.98 V"; exit 1; }
 
 # slope factor of one core nfet and pfet against current at -40, 27 and 85 C
 slope: build/xschem/gain_core.spice

@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The locked corners pair slow transistors with the cold end, the low supply and high resistors and capacitors, and fast transistors with the hot end, the high supply and low passives. The crossings configuration, ``crossings/caplog_crossings.toml``, pairs them the other ways and runs each block's shortest bench once at each crossing. It has the same ``[library]`` and ``[spice]`` as ``signoff/caplog.toml``, and its rows copy the limits of the locked rows of the same names. ``make crossings`` runs it on ``CORES`` cores (two unless set) with only the spec check, outside CI, and fails when a row fails or a bench cannot run.
+The locked corners pair slow transistors with the cold end, the low supply and high resistors and capacitors, and fast transistors with the hot end, the high supply and low passives. The crossings configuration, ``crossings/caplog_crossings.toml``, pairs them the other ways and runs each block's shortest bench once at each crossing. It has the same ``[library]`` and ``[spice]`` as ``signoff/caplog.toml``, and its rows copy the limits of the locked rows of the same names. ``make crossings`` runs it on ``CORES`` cores (two unless set) with only the spec check, then runs the two passive crossings again at 1.98 V for the loop margins and start-up, outside CI, and fails when a row fails or a bench cannot run.
 
 Corners
 -------
@@ -78,7 +78,7 @@ pm_vtoi                  47.1 deg       62.3 deg
 startup                  215.4 us       393.8 us
 ======================== ============== ==============
 
-These figures come from ``signoff sim crossings/caplog_crossings.toml BENCH --corner CORNER --at vdd=1.98`` at commit 5684502. Against the same crossings at 1.62 V (table above): at ss_cold_low_rc, 1.62 V gives the slower start-up (224.1 against 215.4 us) and the smaller pm_ctrl (53.6 against 54.2 deg), and 1.98 V the smaller pm_vtoi (47.1 against 48.2 deg). At ff_hot_high_rc, 1.98 V gives the slower start-up (393.8 against 389.7 us) and the smaller margins (pm_ctrl 60.1 against 60.3 deg, pm_vtoi 62.3 against 64.8 deg). No row is missed at either supply. The other rows were not run at 1.98 V at these crossings.
+These figures come from the second step of ``make crossings``, ``signoff sim --corner ss_cold_low_rc,ff_hot_high_rc --at vdd=1.98 crossings/caplog_crossings.toml loop_vtoi loop_ctrl startup``, on the circuit of commit 5684502. That command was run alone with ``-j 6``; separate ``signoff sim`` runs of each bench and crossing gave the same figures. Against the same crossings at 1.62 V (table above): at ss_cold_low_rc, 1.62 V gives the slower start-up (224.1 against 215.4 us) and the smaller pm_ctrl (53.6 against 54.2 deg), and 1.98 V the smaller pm_vtoi (47.1 against 48.2 deg). At ff_hot_high_rc, 1.98 V gives the slower start-up (393.8 against 389.7 us) and the smaller margins (pm_ctrl 60.1 against 60.3 deg, pm_vtoi 62.3 against 64.8 deg). No row is missed at either supply. The other rows were not run at 1.98 V at these crossings.
 
 Misses
 ------

@@ -72,7 +72,7 @@ The flow needs the SKY130 PDK under `PDK_ROOT` (default /opt/pdk), ngspice, xsch
     make typical    # builds the netlists and runs every bench of the whole VCA at the typical corner
     make test       # the measurement library's tests
 
-Other targets: `make signoff` runs the whole sign-off; `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst); `make slope` sweeps the slope factor of the core devices at -40, 27 and 85 C; `make density` sweeps the current ratio of core-type pairs for a fixed gate step against current, width and temperature; and `make oppoint` writes doc/operating_point.rst.
+Other targets: `make signoff` runs the whole sign-off; `make crossings` runs each block's shortest bench at the crossings of the ranges, and the passive crossings again at 1.98 V, outside CI (doc/crossings.rst); `make slope` sweeps the slope factor of the core devices at -40, 27 and 85 C; `make density` sweeps the current ratio of core-type pairs for a fixed gate step against current, width and temperature; and `make oppoint` writes doc/operating_point.rst.
 
 ## Layout of the repository
 

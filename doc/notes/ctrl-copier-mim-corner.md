@@ -32,7 +32,7 @@ On the circuit with the two-unit core and the tap sections (commit 52489c5), `si
 
 ## Fix
 
-The two copier amplifiers are Miller-compensated, so their crossovers move down in proportion to their Miller capacitors. Four copies of the ctrl_port schematic, each run through `signoff sim crossings/caplog_crossings.toml loop_ctrl --corner ss_cold_low_rc`:
+The two copier amplifiers are Miller-compensated, so their crossovers move down as their Miller capacitors grow. Four copies of the ctrl_port schematic, each run through `signoff sim crossings/caplog_crossings.toml loop_ctrl --corner ss_cold_low_rc`:
 
 | Change | Feed loop, -0.75 V | Balance loop, +0.75 V | V-to-I loop, -0.75 V | pm_ctrl |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ The two copier amplifiers are Miller-compensated, so their crossovers move down 
 | CA1 and CA2 40 pF, slower V-to-I loop | 31.4 deg at 323 kHz | 42.0 deg at 36 kHz | 64.5 deg at 178 kHz | 31.4 deg |
 | CF1 9.8 pF and CG1 8.5 pF | 85.3 deg at 93 kHz | 53.6 deg at 26 kHz | 55.1 deg | 53.6 deg |
 
-Slowing the V-to-I loop instead leaves the feed loop where it was, so the feed loop's crossover has to sit well below the V-to-I crossover rather than the other way round. The last row is the circuit now: CF1 is 9.8 pF and CG1 8.5 pF. At the locked corners (`signoff sim signoff/caplog.toml BENCH --corner tt,ss_cold,ff_hot` on that copy):
+Slowing the V-to-I loop instead leaves the feed loop where it was, so the feed loop's crossover has to sit well below the V-to-I crossover rather than the other way round. The last row is the circuit now: CF1 is 9.8 pF and CG1 8.5 pF. At the locked corners (`signoff sim signoff/caplog.toml BENCH --corner tt,ss_cold,ff_hot` on that copy; start-up at tt and ff_hot from the sign-off run at commit 5684502):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -51,6 +51,6 @@ Slowing the V-to-I loop instead leaves the feed loop where it was, so the feed l
 | balance loop, +0.75 V | 70.5 deg at 22 kHz | 58.4 deg at 17 kHz | 73.0 deg at 28 kHz |
 | feedthrough step_mv | 9.76 | 21.95 | 6.66 |
 | quiet ringing_mv | 0.027 | 0.167 | 0.0049 |
-| startup settle_us | not run | 361.1 | not run |
+| startup settle_us | 270.7 | 361.1 | 215.3 |
 
-Before the change the same benches gave feedthrough 10.0, 22.1 and 6.8 mV and start-up 365 us at ss_cold, and the balance loop at +0.75 V had 47.3 degrees at ss_cold. The taps' 7 us sections are slower than either copier loop, so the slower copier changes the control-step pulse by less than 0.3 mV. The quiet row at ss_cold reads 0.17 mV of its 1 mV; it was not rerun on the two-unit core before the change (0.13 mV on the one-unit core with the same sections). The other crossings with the new capacitors are in the crossings results.
+Before the change the same benches gave feedthrough 10.0, 22.1 and 6.8 mV and start-up 365 us at ss_cold, and the balance loop at +0.75 V had 47.3 degrees at ss_cold. The control-step pulse changed by less than 0.3 mV at each corner. The quiet row at ss_cold reads 0.17 mV of its 1 mV; it was not rerun on the two-unit core before the change (0.13 mV on the one-unit core with the same sections). The other crossings with the new capacitors are in the crossings results.

@@ -95,4 +95,4 @@ Doubling the standby current and raising R_OUT by half triples I_S times R_OUT, 
 | down_step_mv | 35.9 | 61.0 | 26.2 |
 | gn2_t50_us, gp1_t50_us | 24.8, 25.0 | 32.6, 32.7 | 19.3, 19.4 |
 
-At ss_cold the settled shift is the static split of the halves at +20 dB (0.31 dB, 56 nA of output difference), which no lag removes, so the stretch row is missed there by 2.0 mV. Lengthening the sections to 1.65 MOhm (about 10.5 us) gave 16.7 mV at ss_cold, but the quiet row, which reads the bias and tap gates 60 to 90 us after a 0.25 V step, then read 0.83 mV against its 1 mV limit, so the 7 us sections were kept. The step back down, from +20 to 0 dB, gives a larger pulse at every corner (printed as down_step_mv, no row); its taps move faster (gn2 t50 of 8.5 us at tt against 24.8 us for the step up). Its cause has not been studied.
+At ss_cold the settled shift is the static split of the halves at +20 dB (0.31 dB, 56 nA of output difference), which no lag removes, so the stretch row is missed there by 2.0 mV. Lengthening the sections to 1.65 MOhm (about 10.5 us), tried with the earlier 4.4 and 5 pF Miller capacitors, gave 16.7 mV at ss_cold, but the quiet row, which reads the bias and tap gates 60 to 90 us after a 0.25 V step, then read 0.83 mV against its 1 mV limit, so the 7 us sections were kept. The step back down, from +20 to 0 dB, gives a larger pulse at every corner (printed as down_step_mv, no row); its taps move faster (gn2 t50 of 8.5 us at tt against 24.8 us for the step up). Its cause has not been studied.
