@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORES ?= 2
 TYPICAL := function gainlaw thd trim noise bandwidth headroom power loop_vtoi loop_tia loop_bias loop_ctrl startup feedthrough quiet
 
-.PHONY: all netlists test typical signoff crossings slope density oppoint clean
+.PHONY: all netlists layout test typical signoff crossings slope density oppoint clean
 
 all: netlists
 
@@ -18,6 +18,17 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# gain_core and bias_gen drawn by the kit's Magic device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := gain_core bias_gen
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+$(DRAWN:%=build/layout/%.gds) &: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no $$cell.gds, see build/layout/core.log"; exit 1; }; done
 
 test:
 	tclsh tests/run.tcl
