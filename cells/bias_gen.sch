@@ -356,16 +356,6 @@ C {sky130_fd_pr/res_high_po.sym} 3640 200 0 0 {name=RLN2 W=0.35 L=300 model=res_
 C {lab_pin.sym} 3640 170 0 1 {name=l171 lab=DNR}
 C {lab_pin.sym} 3640 230 0 1 {name=l172 lab=rln1}
 C {lab_pin.sym} 3620 200 0 0 {name=l173 lab=VSS}
-C {sky130_fd_pr/diode.sym} 3640 350 0 0 {name=DQ1 model=caplog_junction_pw2dn area=200 perim=60 spiceprefix=X
-format="@spiceprefix@name @pinlist @model area=@area perim=@perim"}
-C {lab_pin.sym} 3640 380 0 1 {name=l174 lab=ENREF}
-C {lab_pin.sym} 3640 320 0 1 {name=l175 lab=VDD}
-T {p-well of mqn} 3680 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 3640 500 0 0 {name=DQ2 model=caplog_junction_ps2dn area=450 perim=90 spiceprefix=X
-format="@spiceprefix@name @pinlist @model area=@area perim=@perim"}
-C {lab_pin.sym} 3640 530 0 1 {name=l176 lab=VSS}
-C {lab_pin.sym} 3640 470 0 1 {name=l177 lab=VDD}
-T {deep n-well of mqn} 3680 460 0 0 0.2 0.2 {}
 T {p replica} 4160 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4160 -250 0 0 {name=MQP L=0.5 W=200 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -390,11 +380,6 @@ C {sky130_fd_pr/res_high_po.sym} 4160 200 0 0 {name=RLP2 W=0.35 L=300 model=res_
 C {lab_pin.sym} 4160 170 0 1 {name=l188 lab=DPR}
 C {lab_pin.sym} 4160 230 0 1 {name=l189 lab=rlp1}
 C {lab_pin.sym} 4140 200 0 0 {name=l190 lab=VSS}
-C {sky130_fd_pr/diode.sym} 4160 350 0 0 {name=DQ3 model=caplog_junction_pd2nw area=300 perim=72 spiceprefix=X
-format="@spiceprefix@name @pinlist @model area=@area perim=@perim"}
-C {lab_pin.sym} 4160 380 0 1 {name=l191 lab=VSS}
-C {lab_pin.sym} 4160 320 0 1 {name=l192 lab=EPREF}
-T {n-well of mqp} 4200 310 0 0 0.2 0.2 {}
 T {n gate driver} 4680 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4680 -250 0 0 {name=MN1 L=2 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -613,16 +598,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5720 950 0 0 {name=CE2 model=cap_mim_m3_1 W=70
 C {lab_pin.sym} 5720 920 0 1 {name=l288 lab=EP}
 C {lab_pin.sym} 5720 980 0 1 {name=l289 lab=EN}
 T {10 pF holds ep - en above the loop bandwidth} 5760 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 6240 -250 0 0 {name=DV1 model=caplog_junction_pw2dn area=200 perim=60 spiceprefix=X
-format="@spiceprefix@name @pinlist @model area=@area perim=@perim"}
-C {lab_pin.sym} 6240 -220 0 1 {name=l290 lab=EN}
-C {lab_pin.sym} 6240 -280 0 1 {name=l291 lab=VDD}
-T {p-well of mv} 6280 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 6240 -100 0 0 {name=DV2 model=caplog_junction_ps2dn area=450 perim=90 spiceprefix=X
-format="@spiceprefix@name @pinlist @model area=@area perim=@perim"}
-C {lab_pin.sym} 6240 -70 0 1 {name=l292 lab=VSS}
-C {lab_pin.sym} 6240 -130 0 1 {name=l293 lab=VDD}
-T {deep n-well of mv} 6280 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6240 50 0 0 {name=CX1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6240 20 0 1 {name=l294 lab=EN}
 C {lab_pin.sym} 6240 80 0 1 {name=l295 lab=SENX}
@@ -690,55 +665,6 @@ C {sky130_fd_pr/res_high_po.sym} 7280 350 0 0 {name=RY7 W=0.35 L=300 model=res_h
 C {lab_pin.sym} 7280 320 0 1 {name=l337 lab=EP}
 C {lab_pin.sym} 7280 380 0 1 {name=l338 lab=ry6}
 C {lab_pin.sym} 7260 350 0 0 {name=l339 lab=VSS}
-T {estimated wire loads} 7800 -400 0 0 0.3 0.3 {}
-C {capa.sym} 7800 -250 0 0 {name=CW1 value=20f}
-C {lab_pin.sym} 7800 -280 0 1 {name=l340 lab=VPB}
-C {lab_pin.sym} 7800 -220 0 1 {name=l341 lab=VSS}
-C {capa.sym} 7800 -100 0 0 {name=CW2 value=20f}
-C {lab_pin.sym} 7800 -130 0 1 {name=l342 lab=VNB}
-C {lab_pin.sym} 7800 -70 0 1 {name=l343 lab=VSS}
-C {capa.sym} 7800 50 0 0 {name=CW3 value=20f}
-C {lab_pin.sym} 7800 20 0 1 {name=l344 lab=GNB}
-C {lab_pin.sym} 7800 80 0 1 {name=l345 lab=VSS}
-C {capa.sym} 7800 200 0 0 {name=CW4 value=20f}
-C {lab_pin.sym} 7800 170 0 1 {name=l346 lab=GPB}
-C {lab_pin.sym} 7800 230 0 1 {name=l347 lab=VSS}
-C {capa.sym} 7800 350 0 0 {name=CW5 value=20f}
-C {lab_pin.sym} 7800 320 0 1 {name=l348 lab=VMREF}
-C {lab_pin.sym} 7800 380 0 1 {name=l349 lab=VSS}
-C {capa.sym} 7800 500 0 0 {name=CW6 value=10f}
-C {lab_pin.sym} 7800 470 0 1 {name=l350 lab=ENREF}
-C {lab_pin.sym} 7800 530 0 1 {name=l351 lab=VSS}
-C {capa.sym} 7800 650 0 0 {name=CW7 value=10f}
-C {lab_pin.sym} 7800 620 0 1 {name=l352 lab=EPREF}
-C {lab_pin.sym} 7800 680 0 1 {name=l353 lab=VSS}
-C {capa.sym} 7800 800 0 0 {name=CW8 value=5f}
-C {lab_pin.sym} 7800 770 0 1 {name=l354 lab=DNR}
-C {lab_pin.sym} 7800 830 0 1 {name=l355 lab=VSS}
-C {capa.sym} 7800 950 0 0 {name=CW9 value=5f}
-C {lab_pin.sym} 7800 920 0 1 {name=l356 lab=DPR}
-C {lab_pin.sym} 7800 980 0 1 {name=l357 lab=VSS}
-C {capa.sym} 8320 -250 0 0 {name=CW10 value=5f}
-C {lab_pin.sym} 8320 -280 0 1 {name=l358 lab=VBGATE}
-C {lab_pin.sym} 8320 -220 0 1 {name=l359 lab=VSS}
-C {capa.sym} 8320 -100 0 0 {name=CW11 value=5f}
-C {lab_pin.sym} 8320 -130 0 1 {name=l360 lab=PC}
-C {lab_pin.sym} 8320 -70 0 1 {name=l361 lab=VSS}
-C {capa.sym} 8320 50 0 0 {name=CW12 value=5f}
-C {lab_pin.sym} 8320 20 0 1 {name=l362 lab=NF}
-C {lab_pin.sym} 8320 80 0 1 {name=l363 lab=VSS}
-C {capa.sym} 8320 200 0 0 {name=CW13 value=5f}
-C {lab_pin.sym} 8320 170 0 1 {name=l364 lab=PF}
-C {lab_pin.sym} 8320 230 0 1 {name=l365 lab=VSS}
-C {capa.sym} 8320 350 0 0 {name=CW14 value=5f}
-C {lab_pin.sym} 8320 320 0 1 {name=l366 lab=VPT}
-C {lab_pin.sym} 8320 380 0 1 {name=l367 lab=VSS}
-C {capa.sym} 8320 500 0 0 {name=CW15 value=5f}
-C {lab_pin.sym} 8320 470 0 1 {name=l368 lab=SENX}
-C {lab_pin.sym} 8320 530 0 1 {name=l369 lab=VSS}
-C {capa.sym} 8320 650 0 0 {name=CW16 value=5f}
-C {lab_pin.sym} 8320 620 0 1 {name=l370 lab=SENY}
-C {lab_pin.sym} 8320 680 0 1 {name=l371 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1560 800 0 0 {name=RCF W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 770 0 1 {name=l390 lab=NF}
 C {lab_pin.sym} 1560 830 0 1 {name=l391 lab=NFC}

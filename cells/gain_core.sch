@@ -18,53 +18,6 @@ C {iopin.sym} -400 -340 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 -320 0 0 {name=p10 lab=VSS}
 T {input side} -20 -400 0 0 0.3 0.3 {}
 T {output side} 280 -400 0 0 0.3 0.3 {}
-T {well junctions, the kit's diodes without series resistance} 600 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/diode.sym} 600 -250 0 0 {name=D1 model=caplog_junction_pd2nw area=3800 perim=255 spiceprefix=X
-format="@spiceprefix@name @pinlist @model area=@area perim=@perim"}
-T {n-well of MP1, MP2 to substrate} 620 -280 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -280 0 1 {name=l17 lab=EP}
-C {lab_pin.sym} 600 -220 0 1 {name=l18 lab=VSS}
-C {sky130_fd_pr/diode.sym} 600 -50 0 0 {name=D2 model=caplog_junction_pw2dn area=2000 perim=185 spiceprefix=X
-format="@spiceprefix@name @pinlist @model area=@area perim=@perim"}
-T {p-well of MN1, MN2 to deep n-well} 620 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -80 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 600 -20 0 1 {name=l20 lab=EN}
-C {sky130_fd_pr/diode.sym} 600 100 0 0 {name=D3 model=caplog_junction_ps2dn area=2800 perim=212 spiceprefix=X
-format="@spiceprefix@name @pinlist @model area=@area perim=@perim"}
-T {deep n-well, tied to VDD, to substrate} 620 70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 70 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 600 130 0 1 {name=l22 lab=VSS}
-T {estimated wire loads} 900 -400 0 0 0.3 0.3 {}
-C {capa.sym} 900 -250 0 0 {name=CW1 value=15f}
-C {lab_pin.sym} 900 -280 0 1 {name=l23 lab=SJINN}
-C {lab_pin.sym} 900 -220 0 1 {name=l24 lab=VSS}
-C {capa.sym} 1000 -250 0 0 {name=CW2 value=15f}
-C {lab_pin.sym} 1000 -280 0 1 {name=l25 lab=SJOUTN}
-C {lab_pin.sym} 1000 -220 0 1 {name=l26 lab=VSS}
-C {capa.sym} 1100 -250 0 0 {name=CW3 value=25f}
-C {lab_pin.sym} 1100 -280 0 1 {name=l27 lab=EN}
-C {lab_pin.sym} 1100 -220 0 1 {name=l28 lab=VSS}
-C {capa.sym} 1200 -250 0 0 {name=CW4 value=25f}
-C {lab_pin.sym} 1200 -280 0 1 {name=l29 lab=EP}
-C {lab_pin.sym} 1200 -220 0 1 {name=l30 lab=VSS}
-C {capa.sym} 900 -50 0 0 {name=CW5 value=10f}
-C {lab_pin.sym} 900 -80 0 1 {name=l31 lab=GN1}
-C {lab_pin.sym} 900 -20 0 1 {name=l32 lab=VSS}
-C {capa.sym} 1000 -50 0 0 {name=CW6 value=10f}
-C {lab_pin.sym} 1000 -80 0 1 {name=l33 lab=GN2}
-C {lab_pin.sym} 1000 -20 0 1 {name=l34 lab=VSS}
-C {capa.sym} 1100 -50 0 0 {name=CW7 value=10f}
-C {lab_pin.sym} 1100 -80 0 1 {name=l35 lab=GP1}
-C {lab_pin.sym} 1100 -20 0 1 {name=l36 lab=VSS}
-C {capa.sym} 1200 -50 0 0 {name=CW8 value=10f}
-C {lab_pin.sym} 1200 -80 0 1 {name=l37 lab=GP2}
-C {lab_pin.sym} 1200 -20 0 1 {name=l38 lab=VSS}
-C {capa.sym} 1300 -250 0 0 {name=CW9 value=15f}
-C {lab_pin.sym} 1300 -280 0 1 {name=l39 lab=SJINP}
-C {lab_pin.sym} 1300 -220 0 1 {name=l40 lab=VSS}
-C {capa.sym} 1400 -250 0 0 {name=CW10 value=15f}
-C {lab_pin.sym} 1400 -280 0 1 {name=l41 lab=SJOUTP}
-C {lab_pin.sym} 1400 -220 0 1 {name=l42 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MP1A L=0.5 W=800 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -15,4 +15,11 @@ xtia SJOUT SENSEOUT VMID VOUT IB2 VDD VSS tia
 xbias EP EN GNB GPB IB1 IB2 IBC IU VDD VSS bias_gen
 xctrl VC VCREF GNB GN2 GPB GP1 IBC VDD VSS ctrl_port
 xtrim TRIM3 TRIM2 TRIM1 TRIM0 IU GNB GN1 VDD VSS trim_dac
+
+* well junctions of the drawn cells, which Magic does not extract
+xcore_pwell EN VDD caplog_junction_pw2dn area=2000 perim=185
+xcore_dnwell VSS VDD caplog_junction_ps2dn area=2800 perim=212
+xcore_nwell VSS EP caplog_junction_pd2nw area=3800 perim=255
+xbias_pwell EN VDD caplog_junction_pw2dn area=200 perim=60
+xbias_dnwell VSS VDD caplog_junction_ps2dn area=450 perim=90
 .ends caplog_open
