@@ -23,12 +23,22 @@ build/xschem/%.spice: cells/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := gain_core bias_gen
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
 
 $(DRAWN:%=build/layout/%.gds) &: layout/core.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
+	rm -f $(DRAWN:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no $$cell.gds, see build/layout/core.log"; exit 1; }; done
+
+# Magic's extraction with wiring capacitance, each transistor's fingers folded
+# back into one instance for simulation speed
+build/layout/%.spice: build/layout/%.gds scripts/layout/extract.tcl scripts/layout/fold.tcl scripts/lib/netlist.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cp $< build/layout/$*/
+	cd build/layout/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/layout/extract.tcl < /dev/null > extract.log 2>&1
+	@grep -q '^\.subckt $* ' build/layout/$*/$*.spice || { echo "no extracted $*, see build/layout/$*/extract.log"; exit 1; }
+	tclsh scripts/layout/fold.tcl build/layout/$*/$*.spice $@
 
 test:
 	tclsh tests/run.tcl

@@ -1,5 +1,6 @@
 .include vtoi.spice
 .include tia.spice
+.include wells.spice
 
 .subckt caplog VIN VOUT VMID VC VCREF TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 xopen VIN VOUT VMID VC VCREF TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS sjin sjin sjout sjout sjin sjin sjout sjout caplog_open
@@ -16,10 +17,5 @@ xbias EP EN GNB GPB IB1 IB2 IBC IU VDD VSS bias_gen
 xctrl VC VCREF GNB GN2 GPB GP1 IBC VDD VSS ctrl_port
 xtrim TRIM3 TRIM2 TRIM1 TRIM0 IU GNB GN1 VDD VSS trim_dac
 
-* well junctions of the drawn cells, which Magic does not extract
-xcore_pwell EN VDD caplog_junction_pw2dn area=2000 perim=185
-xcore_dnwell VSS VDD caplog_junction_ps2dn area=2800 perim=212
-xcore_nwell VSS EP caplog_junction_pd2nw area=3800 perim=255
-xbias_pwell EN VDD caplog_junction_pw2dn area=200 perim=60
-xbias_dnwell VSS VDD caplog_junction_ps2dn area=450 perim=90
+xwells EN EP VDD VSS core_wells
 .ends caplog_open

@@ -133,6 +133,10 @@ case settle_exponential {
     near [meas::settle $times $values 50e-6 0.05 1e-5] [expr {2e-5 * log(20.0)}] 2e-7 "settling time"
 }
 
+case final_mean_of_tail {
+    near [meas::final {0 1 2 3 4} {9 9 1 2 3} 2.0] 2.0 1e-12 "tail mean"
+}
+
 case settle_never_fails {
     fails {meas::settle {0 1 2} {0 0.5 0.7} 1.0 0.05 0} "meas: waveform never settles"
 }

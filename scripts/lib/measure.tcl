@@ -302,6 +302,21 @@ proc ::meas::noise_rms {frequencies densities low high} {
     return [expr {sqrt($sum)}]
 }
 
+# mean over the last span of a waveform
+proc ::meas::final {times values span} {
+    Require {[llength $times] == [llength $values] && [llength $times] >= 2} "bad final-value data"
+    set from [expr {[lindex $times end] - $span}]
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time >= $from} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    return [expr {$sum / $count}]
+}
+
 # time after start from which the waveform stays within tolerance (a fraction) of final
 proc ::meas::settle {times values final tolerance start} {
     Require {[llength $times] == [llength $values] && [llength $times] >= 2} "bad settling data"

@@ -8,15 +8,7 @@ foreach {name ramp} {slow 100e-6 fast 10e-6} {
     foreach value [raw::vector $plot i(vsupply)] {
         lappend current [expr {-$value}]
     }
-    set tail {}
-    foreach time $times value $current {
-        if {$time >= [lindex $times end] - 100e-6} {
-            lappend tail $value
-        }
-    }
-    set sum 0.0
-    foreach value $tail { set sum [expr {$sum + $value}] }
-    set final [expr {$sum / [llength $tail]}]
+    set final [meas::final $times $current 100e-6]
     set settle [meas::settle $times $current $final 0.05 $ramp]
     figure settle_${name}_us [expr {1e6 * $settle}]
     figure standby_${name}_ua [expr {1e6 * $final}]
