@@ -16,6 +16,8 @@ proc draw_gain_core {} {
     # n quad in its p-well, p quad in its n-well, side by side
     set nblock [core_quad $nmos 20 0 0 {MN1A MN2A MN2B MN1B} \
         {SJINN SJOUTN GN1 GN2 EN}]
+
+    # the p quad's n-well starts 5 um from the deep n-well (nwell.7 asks 4.5)
     set pcenter 58.64
     set pblock [core_quad $pmos 40 $pcenter 0 {MP1A MP2A MP2B MP1B} \
         {SJINP SJOUTP GP1 GP2 EP}]
@@ -24,12 +26,12 @@ proc draw_gain_core {} {
     lassign $nblock left bottom right top
     set inner [expr {$left - 0.5}]
     set lower [expr {$bottom - 0.5}]
-    set deep [core_deep_well $inner $lower [expr {-$inner}] [expr {-$lower}]]
+    set collar [core_deep_well $inner $lower [expr {-$inner}] [expr {-$lower}]]
     core_label VDD metal1 [expr {$inner - 0.765}] 0
 
     # p-tap ring of the substrate at VSS around both blocks
-    set well_top [expr {max([lindex $deep 3], $top + 0.4)}]
-    set outer_left [expr {[lindex $deep 0] - 1.6}]
+    set well_top [expr {max([lindex $collar 3], $top + 0.4)}]
+    set outer_left [expr {[lindex $collar 0] - 1.6}]
     set outer_right [expr {[lindex $pblock 2] + 0.4 + 1.6}]
     set outer_top [expr {$well_top + 1.6}]
     core_ring ptap $outer_left [expr {-$outer_top}] $outer_right $outer_top
@@ -121,7 +123,7 @@ proc core_ring {kind x1 y1 x2 y2} {
     }
 }
 
-# deep n-well with its n-well collar; the collar's inner edge is given
+# deep n-well and its n-well collar, placed by the collar's inner edge
 proc core_deep_well {x1 y1 x2 y2} {
     set deep [list [expr {$x1 - 1.065}] [expr {$y1 - 1.065}] [expr {$x2 + 1.065}] [expr {$y2 + 1.065}]]
     set outer [list [expr {$x1 - 1.565}] [expr {$y1 - 1.565}] [expr {$x2 + 1.565}] [expr {$y2 + 1.565}]]
@@ -198,7 +200,8 @@ proc core_quad {device nf x0 y0 names nets} {
 
     # Sources are contacted over their full length but carry metal1 only where
     # they meet the strap, because metal1 beside the drain contacts would load
-    # the summing junctions. The local interconnect adds about 13 ohm per device.
+    # the summing junctions. The local interconnect adds about 25 ohm to an n
+    # device and 13 ohm to a p device, 0.15 mV at the 6 uA signal peak.
     set diff_contact [expr {$pdevice ? "pdiffc" : "ndiffc"}]
     for {set k 0} {$k <= 2 * $nf} {incr k 2} {
         set x [expr {$x0 - $half + $k * $pitch}]
@@ -258,12 +261,13 @@ proc core_quad {device nf x0 y0 names nets} {
         core_label $net metal3 $x [expr {($low + $high) / 2}]
     }
 
-    # gates: a metal1 comb over each unit's contacts, two metal2 tracks on each side
+    # Gates: a metal1 comb over each unit's contacts and two metal2 tracks on
+    # each side. A gate takes the outer track above and the inner one below,
+    # so both risers are the same length.
     set comb_start [expr {$half - 0.165}]
-    set track_end [expr {$half - 0.165}]
     set inner_offset 22.4
     set outer_offset 23.5
-    foreach {side left_net right_net} [list 1 $gate1 $gate2 -1 $gate2 $gate1] {
+    foreach side {1 -1} {
         set pad [expr {$y0 + $side * 22.16}]
         set comb [expr {$y0 + $side * 23.74}]
         core_rect metal1 [expr {$x0 - $comb_start}] [expr {min($pad, $comb)}] [expr {$x0 - 0.165}] [expr {max($pad, $comb)}]
@@ -276,7 +280,7 @@ proc core_quad {device nf x0 y0 names nets} {
             $gate2 -1 $outer_offset 1 -1] {
         set y [expr {$y0 + $side * $offset}]
         set x_riser [expr {$x0 + $riser * $ring_center}]
-        set x_far [expr {$x0 - $riser * $track_end}]
+        set x_far [expr {$x0 - $riser * $comb_start}]
         set x_end [expr {$x_riser + $riser * 0.2}]
         core_rect metal2 [expr {min($x_end, $x_far)}] [expr {$y - 0.2}] [expr {max($x_end, $x_far)}] [expr {$y + 0.2}]
         set near [expr {$x0 + $unit * 0.6}]
