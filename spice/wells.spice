@@ -1,9 +1,12 @@
 * well junctions of the drawn gain_core and bias_gen, which Magic does not
-* extract; areas (um^2) and perimeters (um) are those drawn by layout/core.tcl
+* extract; areas (um^2) and perimeters (um) are those drawn by layout/core.tcl.
+* Magic does extract the wells' area capacitance as wiring, so on the extracted
+* cells these cards count it twice (0.24 pF at EN and 0.35 pF at EP in the core);
+* they stay for the junctions' leakage at 85 C.
 .subckt core_wells EN EP VDD VSS
-xcore_pwell EN VDD caplog_junction_pw2dn area=2000 perim=185
-xcore_dnwell VSS VDD caplog_junction_ps2dn area=2800 perim=212
-xcore_nwell VSS EP caplog_junction_pd2nw area=3800 perim=255
+xcore_pwell EN VDD caplog_junction_pw2dn area=1873 perim=175.3
+xcore_dnwell VSS VDD caplog_junction_ps2dn area=2157.2 perim=187.9
+xcore_nwell VSS EP caplog_junction_pd2nw area=3454.5 perim=237.7
 xbias_pwell EN VDD caplog_junction_pw2dn area=200 perim=60
 xbias_dnwell VSS VDD caplog_junction_ps2dn area=450 perim=90
 .ends core_wells

@@ -4,7 +4,7 @@ case fold_fingers {
     set text [join {
         ".subckt pair D1 D2 G S B"
         "X0 D1 G S B sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.29 as=5.8 ps=40.58 w=20 l=0.5"
-        "X1 S G D1 B sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=0.5"
+        "X1 S G D1 B sky130_fd_pr__nfet_01v8 ad=2.9 pd=0.02029k as=2.9 ps=20.29 w=20 l=0.5"
         "X2 D2 G S B sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.29"
         "+ as=2.9 ps=20.29 w=20 l=0.5"
         "C0 D1 B 1.5f \$ **FLOATING"
@@ -33,9 +33,21 @@ case fold_other_lengths_stay_apart {
 }
 
 case fold_unparsed_value_fails {
-    fails {netlist::fold "X0 D G S B sky130_fd_pr__nfet_01v8 ad=2.9p pd=1 as=1 ps=1 w=20 l=0.5"} "netlist: unparsed value*"
+    fails {netlist::fold "X0 D G S B sky130_fd_pr__nfet_01v8 ad=2.9x pd=1 as=1 ps=1 w=20 l=0.5"} "netlist: unparsed value*"
 }
 
 case fold_missing_width_fails {
     fails {netlist::fold "X0 D G S B sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 l=0.5"} "netlist: no w*"
+}
+
+case fold_splits_wide_devices {
+    set lines {}
+    for {set finger 0} {$finger < 80} {incr finger} {
+        lappend lines "X$finger D G S B sky130_fd_pr__pfet_01v8 ad=1 pd=2 as=3 ps=4 w=20 l=0.5"
+    }
+    set folded [split [netlist::fold [join $lines "\n"]] "\n"]
+    if {[llength $folded] != 2} { error "[llength $folded] instances" }
+    foreach line $folded {
+        if {![string match "* W=800 L=0.5 nf=40 ad=40 as=120 pd=80 ps=160" $line]} { error "instance $line" }
+    }
 }

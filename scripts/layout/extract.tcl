@@ -3,8 +3,16 @@
 
 set cell $env(CELL)
 gds read $cell.gds
+
+# Extracted from the generators' subcells, the isolated p-well becomes a
+# substrate node of each device cell, so the cell is flattened first
+load $cell
+flatten flat
+cellname delete $cell
+cellname rename flat $cell
 load $cell
 select top cell
+port makeall
 
 extract do local
 extract no resistance

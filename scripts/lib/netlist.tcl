@@ -17,9 +17,9 @@ proc netlist::lines {text} {
 }
 
 # Magic writes a device for every finger, which makes the whole VCA about four
-# times slower in ngspice. The fingers of one transistor are joined back into a
-# single instance with nf fingers and the summed junction areas, as the
-# schematic has them; drain and source are interchangeable, so a finger may
+# times slower in ngspice. The fingers of one transistor are joined back into
+# instances with nf fingers and their share of the summed junction areas, as
+# the schematic has them; drain and source are interchangeable, so a finger may
 # come with them swapped.
 proc netlist::fold {text} {
     set out {}
@@ -37,10 +37,10 @@ proc netlist::fold {text} {
         lassign $words drain gate source body model
         set values {}
         foreach word [lrange $words 5 end] {
-            if {![regexp {^(\w+)=([-+0-9.eE]+)$} $word -> key value] || ![string is double -strict $value]} {
+            if {![regexp {^(\w+)=([-+0-9.eE]+)(meg|[afpnumk]?)$} [string tolower $word] -> key value suffix] || ![string is double -strict $value]} {
                 error "netlist: unparsed value '$word' in '$line'"
             }
-            dict set values [string tolower $key] $value
+            dict set values $key [expr {$value * [dict get {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1 k 1e3 meg 1e6} $suffix]}]
         }
         foreach key {w l ad as pd ps} {
             if {![dict exists $values $key]} {
@@ -77,9 +77,17 @@ proc netlist::fold {text} {
         lassign [lindex $line 1] model gate body drain source width length
         set group [dict get $groups [lindex $line 1]]
         set fingers [dict get $group nf]
-        lappend result [format "Xfold%d %s %s %s %s %s W=%.6g L=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
-            [incr count] $drain $gate $source $body $model [expr {$width * $fingers}] $length $fingers \
-            [dict get $group ad] [dict get $group as] [dict get $group pd] [dict get $group ps]]
+
+        # the kit's models stop near 1000 um of width in one instance
+        set parts [expr {int(ceil($width * $fingers / 1000.0))}]
+        for {set part 0} {$part < $parts} {incr part} {
+            set share [expr {($fingers * ($part + 1)) / $parts - ($fingers * $part) / $parts}]
+            set fraction [expr {double($share) / $fingers}]
+            lappend result [format "Xfold%d %s %s %s %s %s W=%.6g L=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
+                [incr count] $drain $gate $source $body $model [expr {$width * $share}] $length $share \
+                [expr {[dict get $group ad] * $fraction}] [expr {[dict get $group as] * $fraction}] \
+                [expr {[dict get $group pd] * $fraction}] [expr {[dict get $group ps] * $fraction}]]
+        }
     }
     return [join $result "\n"]
 }
