@@ -444,10 +444,19 @@ C {lab_pin.sym} 4660 650 0 0 {name=l218 lab=VNB}
 C {lab_pin.sym} 4700 680 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 4700 650 0 1 {name=l220 lab=VSS}
 T {3 uA, room to sink 1.5 uA of trim current} 4720 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4680 800 0 0 {name=CN1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4680 770 0 1 {name=l221 lab=GNB}
-C {lab_pin.sym} 4680 830 0 1 {name=l222 lab=NZ}
-T {miller, holds 15 pF of gate load} 4720 760 0 0 0.2 0.2 {}
+T {miller, holds 15 pF of gate load} 4680 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4680 1500 0 0 {name=CN1A model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4680 1470 0 1 {name=l1000 lab=GNB}
+C {lab_pin.sym} 4680 1530 0 1 {name=l1001 lab=NZ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 1500 0 0 {name=CN1B model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4760 1470 0 1 {name=l1002 lab=GNB}
+C {lab_pin.sym} 4760 1530 0 1 {name=l1003 lab=NZ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4840 1500 0 0 {name=CN1C model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4840 1470 0 1 {name=l1004 lab=GNB}
+C {lab_pin.sym} 4840 1530 0 1 {name=l1005 lab=NZ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4920 1500 0 0 {name=CN1D model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4920 1470 0 1 {name=l1006 lab=GNB}
+C {lab_pin.sym} 4920 1530 0 1 {name=l1007 lab=NZ}
 C {sky130_fd_pr/res_high_po.sym} 4680 950 0 0 {name=RN1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4680 920 0 1 {name=l223 lab=NZ}
 C {lab_pin.sym} 4680 980 0 1 {name=l224 lab=NB}
@@ -517,19 +526,49 @@ C {lab_pin.sym} 5180 650 0 0 {name=l251 lab=VNB}
 C {lab_pin.sym} 5220 680 0 1 {name=l252 lab=VSS}
 C {lab_pin.sym} 5220 650 0 1 {name=l253 lab=VSS}
 T {2 uA} 5240 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 800 0 0 {name=CP1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5200 770 0 1 {name=l254 lab=GPB}
-C {lab_pin.sym} 5200 830 0 1 {name=l255 lab=PZ}
-T {miller, holds 15 pF of gate load} 5240 760 0 0 0.2 0.2 {}
+T {miller, holds 15 pF of gate load} 5200 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 1500 0 0 {name=CP1A model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5200 1470 0 1 {name=l1008 lab=GPB}
+C {lab_pin.sym} 5200 1530 0 1 {name=l1009 lab=PZ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5280 1500 0 0 {name=CP1B model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5280 1470 0 1 {name=l1010 lab=GPB}
+C {lab_pin.sym} 5280 1530 0 1 {name=l1011 lab=PZ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5360 1500 0 0 {name=CP1C model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5360 1470 0 1 {name=l1012 lab=GPB}
+C {lab_pin.sym} 5360 1530 0 1 {name=l1013 lab=PZ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5440 1500 0 0 {name=CP1D model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5440 1470 0 1 {name=l1014 lab=GPB}
+C {lab_pin.sym} 5440 1530 0 1 {name=l1015 lab=PZ}
 C {sky130_fd_pr/res_high_po.sym} 5200 950 0 0 {name=RP1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5200 920 0 1 {name=l256 lab=PZ}
 C {lab_pin.sym} 5200 980 0 1 {name=l257 lab=PB}
 C {lab_pin.sym} 5180 950 0 0 {name=l258 lab=VSS}
 T {puts the miller zero in the left half-plane} 5240 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 1100 0 0 {name=CP2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5200 1070 0 1 {name=l372 lab=GPB}
-C {lab_pin.sym} 5200 1130 0 1 {name=l373 lab=VSS}
-T {10 pF of its own, the copier bootstraps its gates on gpb} 5240 1060 0 0 0.2 0.2 {}
+T {10 pF of its own, the copier bootstraps its gates on gpb} 5200 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 1800 0 0 {name=CP2A model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5200 1770 0 1 {name=l1016 lab=GPB}
+C {lab_pin.sym} 5200 1830 0 1 {name=l1017 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5280 1800 0 0 {name=CP2B model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5280 1770 0 1 {name=l1018 lab=GPB}
+C {lab_pin.sym} 5280 1830 0 1 {name=l1019 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5360 1800 0 0 {name=CP2C model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5360 1770 0 1 {name=l1020 lab=GPB}
+C {lab_pin.sym} 5360 1830 0 1 {name=l1021 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5440 1800 0 0 {name=CP2D model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5440 1770 0 1 {name=l1022 lab=GPB}
+C {lab_pin.sym} 5440 1830 0 1 {name=l1023 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 1940 0 0 {name=CP2E model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5200 1910 0 1 {name=l1024 lab=GPB}
+C {lab_pin.sym} 5200 1970 0 1 {name=l1025 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5280 1940 0 0 {name=CP2F model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5280 1910 0 1 {name=l1026 lab=GPB}
+C {lab_pin.sym} 5280 1970 0 1 {name=l1027 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5360 1940 0 0 {name=CP2G model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5360 1910 0 1 {name=l1028 lab=GPB}
+C {lab_pin.sym} 5360 1970 0 1 {name=l1029 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5440 1940 0 0 {name=CP2H model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5440 1910 0 1 {name=l1030 lab=GPB}
+C {lab_pin.sym} 5440 1970 0 1 {name=l1031 lab=VSS}
 T {bias element} 5720 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5720 -250 0 0 {name=ME1 L=2 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -594,10 +633,31 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5720 800 0 0 {name=CE1 model=cap_mim_m3_1 W=25
 C {lab_pin.sym} 5720 770 0 1 {name=l286 lab=VBDRV}
 C {lab_pin.sym} 5720 830 0 1 {name=l287 lab=EP}
 T {miller} 5760 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5720 950 0 0 {name=CE2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {lab_pin.sym} 5720 920 0 1 {name=l288 lab=EP}
-C {lab_pin.sym} 5720 980 0 1 {name=l289 lab=EN}
-T {10 pF holds ep - en above the loop bandwidth} 5760 910 0 0 0.2 0.2 {}
+T {10 pF holds ep - en above the loop bandwidth} 5720 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5720 1500 0 0 {name=CE2A model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5720 1470 0 1 {name=l1032 lab=EP}
+C {lab_pin.sym} 5720 1530 0 1 {name=l1033 lab=EN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 1500 0 0 {name=CE2B model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5800 1470 0 1 {name=l1034 lab=EP}
+C {lab_pin.sym} 5800 1530 0 1 {name=l1035 lab=EN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5880 1500 0 0 {name=CE2C model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5880 1470 0 1 {name=l1036 lab=EP}
+C {lab_pin.sym} 5880 1530 0 1 {name=l1037 lab=EN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5960 1500 0 0 {name=CE2D model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5960 1470 0 1 {name=l1038 lab=EP}
+C {lab_pin.sym} 5960 1530 0 1 {name=l1039 lab=EN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5720 1640 0 0 {name=CE2E model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5720 1610 0 1 {name=l1040 lab=EP}
+C {lab_pin.sym} 5720 1670 0 1 {name=l1041 lab=EN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 1640 0 0 {name=CE2F model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5800 1610 0 1 {name=l1042 lab=EP}
+C {lab_pin.sym} 5800 1670 0 1 {name=l1043 lab=EN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5880 1640 0 0 {name=CE2G model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5880 1610 0 1 {name=l1044 lab=EP}
+C {lab_pin.sym} 5880 1670 0 1 {name=l1045 lab=EN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5960 1640 0 0 {name=CE2H model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5960 1610 0 1 {name=l1046 lab=EP}
+C {lab_pin.sym} 5960 1670 0 1 {name=l1047 lab=EN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6240 50 0 0 {name=CX1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6240 20 0 1 {name=l294 lab=EN}
 C {lab_pin.sym} 6240 80 0 1 {name=l295 lab=SENX}
@@ -670,7 +730,52 @@ C {lab_pin.sym} 1560 770 0 1 {name=l390 lab=NF}
 C {lab_pin.sym} 1560 830 0 1 {name=l391 lab=NFC}
 C {lab_pin.sym} 1540 800 0 0 {name=l392 lab=VSS}
 T {2.2 MOhm, with cf the nf noise into i_cell rolls off near 3 kHz} 1600 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 950 0 0 {name=CF model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 920 0 1 {name=l393 lab=NFC}
-C {lab_pin.sym} 1560 980 0 1 {name=l394 lab=VSS}
-T {20 pF} 1600 910 0 0 0.2 0.2 {}
+T {20 pF} 1560 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1500 0 0 {name=CFA model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1470 0 1 {name=l1048 lab=NFC}
+C {lab_pin.sym} 1560 1530 0 1 {name=l1049 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1500 0 0 {name=CFB model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1640 1470 0 1 {name=l1050 lab=NFC}
+C {lab_pin.sym} 1640 1530 0 1 {name=l1051 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1500 0 0 {name=CFC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1720 1470 0 1 {name=l1052 lab=NFC}
+C {lab_pin.sym} 1720 1530 0 1 {name=l1053 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1500 0 0 {name=CFD model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1470 0 1 {name=l1054 lab=NFC}
+C {lab_pin.sym} 1800 1530 0 1 {name=l1055 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1640 0 0 {name=CFE model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1610 0 1 {name=l1056 lab=NFC}
+C {lab_pin.sym} 1560 1670 0 1 {name=l1057 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1640 0 0 {name=CFF model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1640 1610 0 1 {name=l1058 lab=NFC}
+C {lab_pin.sym} 1640 1670 0 1 {name=l1059 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1640 0 0 {name=CFG model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1720 1610 0 1 {name=l1060 lab=NFC}
+C {lab_pin.sym} 1720 1670 0 1 {name=l1061 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1640 0 0 {name=CFH model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1610 0 1 {name=l1062 lab=NFC}
+C {lab_pin.sym} 1800 1670 0 1 {name=l1063 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1780 0 0 {name=CFI model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1750 0 1 {name=l1064 lab=NFC}
+C {lab_pin.sym} 1560 1810 0 1 {name=l1065 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1780 0 0 {name=CFJ model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1640 1750 0 1 {name=l1066 lab=NFC}
+C {lab_pin.sym} 1640 1810 0 1 {name=l1067 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1780 0 0 {name=CFK model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1720 1750 0 1 {name=l1068 lab=NFC}
+C {lab_pin.sym} 1720 1810 0 1 {name=l1069 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1780 0 0 {name=CFL model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1750 0 1 {name=l1070 lab=NFC}
+C {lab_pin.sym} 1800 1810 0 1 {name=l1071 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1920 0 0 {name=CFM model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1890 0 1 {name=l1072 lab=NFC}
+C {lab_pin.sym} 1560 1950 0 1 {name=l1073 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1920 0 0 {name=CFN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1640 1890 0 1 {name=l1074 lab=NFC}
+C {lab_pin.sym} 1640 1950 0 1 {name=l1075 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 1920 0 0 {name=CFO model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1720 1890 0 1 {name=l1076 lab=NFC}
+C {lab_pin.sym} 1720 1950 0 1 {name=l1077 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1920 0 0 {name=CFP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1890 0 1 {name=l1078 lab=NFC}
+C {lab_pin.sym} 1800 1950 0 1 {name=l1079 lab=VSS}

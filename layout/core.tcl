@@ -14,7 +14,506 @@ proc draw_gain_core {} {
 
 # standby bias generator
 
+# units are um, painted on the 5 nm grid
+proc bias_i {um} {
+    return [expr {int(round($um * 200.0))}]
+}
+
+proc bias_rect {layer x1 y1 x2 y2} {
+    box values [bias_i $x1] [bias_i $y1] [bias_i $x2] [bias_i $y2]
+    paint $layer
+}
+
+# one cut with its metal on both sides
+proc bias_via {kind x y} {
+    switch $kind {
+        mcon {set cut 0.085; set lower locali; set upper metal1; set pad 0.16}
+        via1 {set cut 0.13; set lower metal1; set upper metal2; set pad 0.16}
+        via2 {set cut 0.14; set lower metal2; set upper metal3; set pad 0.19}
+        via3 {set cut 0.16; set lower metal3; set upper metal4; set pad 0.19}
+    }
+    if {$kind eq "mcon"} {
+        bias_rect locali [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    } else {
+        bias_rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    bias_rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    bias_rect $kind [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
+proc bias_label {net layer x y} {
+    box values [bias_i $x] [bias_i $y] [bias_i $x] [bias_i $y]
+    label $net c $layer
+}
+
+# generated cell moved so that its bounding box centre lands on x y
+proc bias_place {name x y} {
+    select cell $name
+    set bbox [box values]
+    set dx [expr {[bias_i $x] - ([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
+    set dy [expr {[bias_i $y] - ([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
+    if {$dx != 0} {move e $dx}
+    if {$dy != 0} {move n $dy}
+    select clear
+}
+
+# strap from a terminal to the net's track in the channel above or below;
+# straps up wait until the channel above is placed
+proc bias_strap {net x y dir layer {via ""}} {
+    global bias
+    if {$dir eq "up"} {
+        lappend bias(pending) [list $net $x $y $layer $via]
+        return
+    }
+    bias_strap_draw $bias(row) $net $x $y $layer $via
+}
+
+proc bias_strap_draw {channel net x y layer via} {
+    global bias
+    if {![info exists bias(track,$channel,$net)]} {
+        error "no track for $net in channel $channel"
+    }
+    set yt $bias(track,$channel,$net)
+    set half [expr {$layer eq "metal2" ? 0.16 : 0.19}]
+    bias_rect $layer [expr {$x - $half}] [expr {min($y, $yt)}] [expr {$x + $half}] [expr {max($y, $yt)}]
+    if {$via ne ""} {
+        foreach kind $via {bias_via $kind $x $y}
+    }
+    bias_via [expr {$layer eq "metal2" ? "via2" : "via3"}] $x $yt
+    lappend bias(xs,$channel,$net) $x
+    lappend bias(straps) [list $channel $layer $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
+}
+
+# nets each item takes up to the channel above and down to the one below
+proc bias_item_nets {item} {
+    switch [lindex $item 0] {
+        mos {
+            lassign $item kind name type w l nf d g s b
+            return [list [list $d $g] [list $s $b]]
+        }
+        cap {
+            lassign $item kind name w l nx ny top bottom
+            return [list [list $top] [list $bottom]]
+        }
+        res {
+            set up {}
+            set down {}
+            foreach tap [lindex $item 5] {
+                lassign $tap net bar end
+                if {$end eq "top"} {lappend up $net} else {lappend down $net}
+            }
+            return [list $up $down]
+        }
+        dnw {
+            set up {}
+            set down {VDD}
+            foreach device [lrange $item 1 end] {
+                lassign [bias_item_nets $device] u d
+                set up [concat $up $u]
+                set down [concat $down $d]
+            }
+            return [list $up $down]
+        }
+        default {return {{} {}}}
+    }
+}
+
+# mos from the kit's generator, abutment box at x0 y0; drains, sources and
+# gates joined over the device, body taken from its guard ring.  A device
+# with a neighbour abutting on its right leaves the shared side of the ring
+# without contacts, because two cells' contact arrays on one edge fall out
+# of step.
+proc bias_mos {item x0 y0 {shared 0}} {
+    lassign $item kind name type w l nf d g s b
+    box values [bias_i $x0] [bias_i $y0] [bias_i $x0] [bias_i $y0]
+    set right [expr {$shared ? 0 : 1}]
+    if {$type eq "n"} {
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf $nf m 1 grc $right
+        set polycont 0.275
+    } else {
+        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf $nf m 1 grc $right
+        set polycont 0.32
+    }
+    select cell $name
+    lassign [instance list abutment] ax1 ay1 ax2 ay2
+    select clear
+    set width [expr {($ax2 - $ax1) / 200.0}]
+    set height [expr {($ay2 - $ay1) / 200.0}]
+    set xc [expr {$x0 + $width / 2.0}]
+    set yc [expr {$y0 + $height / 2.0}]
+    set pitch [expr {$l + 0.29}]
+
+    # gates
+    set gfirst [expr {$xc - ($nf - 1) / 2.0 * $pitch}]
+    set glast [expr {$xc + ($nf - 1) / 2.0 * $pitch}]
+    set ygate [expr {$yc + $w / 2.0 + $polycont}]
+    bias_rect metal1 [expr {$gfirst - $l / 2.0 + 0.02}] [expr {$ygate - 0.115}] \
+        [expr {$glast + $l / 2.0 - 0.02}] [expr {$ygate + 0.115}]
+
+    # drains on even stripes, sources on odd ones
+    set ydrain [expr {$yc + $w / 2.0 - 0.21}]
+    set ysource [expr {$yc - $w / 2.0 + 0.21}]
+    set xfirst [expr {$xc - $nf / 2.0 * $pitch}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [expr {$xfirst + $j * $pitch}]
+        if {$j % 2 == 0} {
+            bias_via via1 $x $ydrain
+            set xdrain $x
+        } else {
+            bias_via via1 $x $ysource
+            set xsource $x
+        }
+    }
+    bias_rect metal2 [expr {$xfirst - 0.16}] [expr {$ydrain - 0.16}] [expr {$xdrain + 0.16}] [expr {$ydrain + 0.16}]
+    bias_rect metal2 [expr {$xfirst + $pitch - 0.16}] [expr {$ysource - 0.16}] [expr {$xsource + 0.16}] [expr {$ysource + 0.16}]
+
+    bias_strap $d $xfirst $ydrain up metal2
+    bias_strap $g $glast [expr {$ygate + 0.05}] up metal2 via1
+    bias_strap $s $xsource $ysource down metal2
+    bias_strap $b $xfirst $y0 down metal2 {mcon via1}
+    return [list $width $height]
+}
+
+# mim array, bottom plates joined on metal3 below, top plates on metal4 above
+proc bias_cap {item x0 y0} {
+    lassign $item kind name w l nx ny top bottom
+    set px [expr {$w + 3.06}]
+    set py [expr {$l + 1.6}]
+    set m3w [expr {$nx * $px - 1.2}]
+    set m3h [expr {$ny * $py - 1.2}]
+    set xc [expr {$x0 + $m3w / 2.0}]
+    set yc [expr {$y0 + 1.6 + $m3h / 2.0}]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx $nx ny $ny
+    bias_place $name $xc $yc
+
+    set m3left [expr {$xc - $m3w / 2.0}]
+    set m3bottom [expr {$yc - $m3h / 2.0}]
+    set m3top [expr {$yc + $m3h / 2.0}]
+    bias_rect metal3 $m3left [expr {$m3bottom - 1.6}] [expr {$m3left + $m3w}] $m3bottom
+
+    for {set i 0} {$i < $nx} {incr i} {
+        set capleft [expr {$m3left + $i * $px + 0.2}]
+        bias_rect metal4 [expr {$capleft + 0.5}] [expr {$m3top - 0.2 - $l / 2.0}] \
+            [expr {$capleft + 2.5}] [expr {$m3top + 1.5}]
+    }
+    bias_rect metal4 [expr {$m3left + 0.7}] [expr {$m3top + 1.0}] \
+        [expr {$m3left + ($nx - 1) * $px + 2.7}] [expr {$m3top + 1.5}]
+
+    bias_strap $top [expr {$m3left + 1.7}] [expr {$m3top + 1.25}] up metal4
+    bias_strap $bottom [expr {$m3left + 1.7}] [expr {$m3bottom - 1.25}] down metal4 via3
+    return [list $m3w [expr {$m3h + 3.1}]]
+}
+
+# row of res_high_po bars; joins are {first second end layer}, taps {net bar end}
+proc bias_res {item x0 y0} {
+    lassign $item kind name l nx joins taps
+    set xc [expr {$x0 + 0.6 + ($nx - 1) / 2.0 * 0.83}]
+    set yc [expr {$y0 + $l / 2.0 + 2.1}]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $l nx $nx guard 0
+    bias_place $name $xc $yc
+    set xbar0 [expr {$xc - ($nx - 1) / 2.0 * 0.83}]
+    set yvia(bot) [expr {$yc - $l / 2.0 - 1.0}]
+    set yvia(top) [expr {$yc + $l / 2.0 + 1.0}]
+    set ypad(bot) [list [expr {$yc - $l / 2.0 - 2.05}] [expr {$yc - $l / 2.0 - 0.2}]]
+    set ypad(top) [list [expr {$yc + $l / 2.0 + 0.2}] [expr {$yc + $l / 2.0 + 2.05}]]
+
+    foreach join $joins {
+        lassign $join first second end layer
+        set x1 [expr {$xbar0 + $first * 0.83}]
+        set x2 [expr {$xbar0 + $second * 0.83}]
+        if {$layer eq "metal1"} {
+            bias_rect metal1 [expr {$x1 - 0.125}] [lindex $ypad($end) 0] [expr {$x2 + 0.125}] [lindex $ypad($end) 1]
+        } else {
+            bias_via via1 $x1 $yvia($end)
+            bias_via via1 $x2 $yvia($end)
+            bias_rect metal2 $x1 [expr {$yvia($end) - 0.16}] $x2 [expr {$yvia($end) + 0.16}]
+        }
+    }
+    foreach tap $taps {
+        lassign $tap net bar end
+        set x [expr {$xbar0 + $bar * 0.83}]
+        bias_strap $net $x $yvia($end) [expr {$end eq "top" ? "up" : "down"}] metal2 via1
+    }
+    return [list [expr {($nx - 1) * 0.83 + 1.2}] [expr {$l + 4.2}]]
+}
+
+# isolated p-wells for the replicas: one deep n-well, its n-well ring at VDD
+# and a strip of n-well between the two p-wells
+proc bias_dnw {item x0 y0} {
+    global bias
+    set devices [lrange $item 1 end]
+    set margin 1.0
+    set strip 1.6
+    set inset 1.03
+    set xdev [expr {$x0 + 0.4 + $inset + $margin}]
+    set ydev [expr {$y0 + 0.4 + $inset + $margin}]
+    set holes {}
+    set top 0
+    foreach device $devices {
+        lassign [bias_mos $device $xdev $ydev] width height
+        lappend holes [list [expr {$xdev - $margin}] [expr {$ydev - $margin}] \
+            [expr {$xdev + $width + $margin}] [expr {$ydev + $height + $margin}]]
+        set top [expr {max($top, $ydev + $height + $margin)}]
+        set xdev [expr {$xdev + $width + 2 * $margin + $strip}]
+    }
+    set right [expr {$xdev - $margin - $strip}]
+    set dnw [list [expr {$x0 + 0.4}] [expr {$y0 + 0.4}] [expr {$right + $inset}] [expr {$top + $inset}]]
+    set well [list $x0 $y0 [expr {$right + $inset + 0.4}] [expr {$top + $inset + 0.4}]]
+    bias_rect dnwell {*}$dnw
+    bias_rect nwell {*}$well
+    foreach hole $holes {
+        box values {*}[lmap v $hole {bias_i $v}]
+        erase nwell
+    }
+
+    # ring tap
+    set ytap [expr {[lindex $dnw 1] + 0.3}]
+    set xtap1 [expr {[lindex $dnw 0] + 0.3}]
+    set xtap2 [expr {[lindex $dnw 2] - 0.3}]
+    bias_rect nsubdiff $xtap1 [expr {$ytap - 0.25}] $xtap2 [expr {$ytap + 0.25}]
+    bias_rect locali [expr {$xtap1 + 0.05}] [expr {$ytap - 0.085}] [expr {$xtap2 - 0.05}] [expr {$ytap + 0.085}]
+    bias_rect nsubdiffcont [expr {$xtap1 + 0.13}] [expr {$ytap - 0.085}] [expr {$xtap2 - 0.13}] [expr {$ytap + 0.085}]
+    bias_strap VDD [expr {$xtap1 + 0.5}] $ytap down metal2 {mcon via1}
+
+    set bias(dnwell) $dnw
+    set bias(holes) $holes
+    return [list [lindex $well 2] [expr {[lindex $well 3] - $y0}]]
+}
+
 proc draw_bias_gen {} {
+    global bias
+    array unset bias
+    snap internal
+
+    # serpentines and interleaved pairs of u-shaped 300 um units
+    set serpentine {}
+    for {set i 0} {$i < 19} {incr i} {
+        lappend serpentine [list $i [expr {$i + 1}] [expr {$i % 2 ? "bot" : "top"}] metal1]
+    }
+    set pairs {}
+    for {set k 0} {$k < 7} {incr k} {
+        set a [expr {4 * $k}]
+        lappend pairs [list $a [expr {$a + 1}] top metal1] [list [expr {$a + 2}] [expr {$a + 3}] bot metal1]
+        if {$k < 6} {
+            lappend pairs [list [expr {$a + 1}] [expr {$a + 4}] bot metal2] [list [expr {$a + 3}] [expr {$a + 6}] top metal2]
+        }
+    }
+    set bends {{0 1 top metal1} {2 3 top metal1} {4 5 top metal1}}
+
+    # rows from the bottom up
+    set rows {}
+    lappend rows {
+        {cap XCF 25 25 8 2 NFC VSS}
+        {cap XCE1 25 25 1 1 VBDRV EP}
+        {cap XCT1 16 16 1 1 TX VSS}
+        {cap XCX1 10 10 1 1 EN SENX}
+        {cap XCY1 10 10 1 1 EP SENY}
+    }
+    lappend rows {
+        {cap XCP2 24.75 24.75 4 2 GPB VSS}
+        {cap XCE2 24.75 24.75 4 2 EP EN}
+        {cap XCN1 20 20 2 2 GNB NZ}
+        {cap XCP1 20 20 2 2 GPB PZ}
+    }
+    lappend rows [list \
+        [list res XRD 150 20 [lrange $serpentine 0 18] {{DB 0 bot} {ENREF 7 bot} {VMREF 9 bot} {EPREF 15 bot} {VDD 19 bot}}] \
+        [list res XRT 150 14 [lrange $serpentine 0 12] {{VSS 0 bot} {TG 13 bot}}] \
+        [list res XRL 150 8 [lrange $pairs 0 5] {{VMREF 0 bot} {DNR 5 bot} {VMREF 2 top} {DPR 7 top}}] \
+        [list res XRXY 150 28 $pairs {{EN 0 bot} {SENX 5 bot} {VDD 25 bot} {VSS 2 top} {SENY 19 top} {EP 27 top}}] \
+        [list res XRCF 150 16 [lrange $serpentine 0 14] {{NFC 0 bot} {NF 15 bot}}] \
+        [list res XRR1 71 2 {{0 1 top metal1}} {{VSS 0 bot} {NS 1 bot}}] \
+        [list res XRN1 50 2 {{0 1 top metal1}} {{NB 0 bot} {NZ 1 bot}}] \
+        [list res XRP1 50 2 {{0 1 top metal1}} {{PB 0 bot} {PZ 1 bot}}] \
+        [list res XRQ 1.5 6 $bends {{GNREP 0 bot} {GNB 1 bot} {GPREP 2 bot} {GPB 3 bot} {VBGATE 4 bot} {VBDRV 5 bot}}] \
+    ]
+    lappend rows {
+        {mos XMS1 n 1 1 1 DB DB VNB VSS}
+        {mos XMS2 n 10 1 8 DB VNB VSS VSS}
+        {mos XMR1 n 5 2 2 VNB VNB VSS VSS}
+        {mos XMR2 n 5 2 16 VPB VNB NS VSS}
+        {mos XMN1 n 5 2 1 NT VNB VSS VSS}
+        {mos XMN7 n 5 2 12 GNB VNB VSS VSS}
+        {mos XMP7 n 5 2 8 GPB VNB VSS VSS}
+        {mos XMP1 n 5 2 1 PT VNB VSS VSS}
+        {mos XME1 n 5 2 2 ET VNB VSS VSS}
+        {mos XMN2 n 10 2 4 NA VMREF NT VSS}
+        {mos XMN3 n 10 2 4 NB DNR NT VSS}
+        {mos XMP2 n 10 2 4 PA VMREF PT VSS}
+        {mos XMP3 n 10 2 4 PB DPR PT VSS}
+        {mos XME2 n 10 4 2 EA SENY ET VSS}
+        {mos XME3 n 10 4 2 VBDRV SENX ET VSS}
+        {mos XMT2 n 10 1 4 TX TG VSS VSS}
+        {mos XMT3 n 5 1 2 VPT TX TG VSS}
+    }
+    lappend rows {
+        {mos XMC1A n 1 16 16 PC NFC VSS VSS}
+        {mos XMF8 n 1 16 1 DPR NF VSS VSS}
+        {mos XMF4 n 1 16 1 ENREF NF VSS VSS}
+    }
+    lappend rows {
+        {mos XMC1B n 1 16 16 PC NFC VSS VSS}
+    }
+    lappend rows {
+        {mos XMF3 n 1 16 4 NF NF VSS VSS}
+        {mos XMF5 n 1 16 4 PF NF VSS VSS}
+    }
+    lappend rows {
+        {dnw {mos XMQN n 20 0.5 5 DNR GNREP ENREF ENREF} {mos XMV n 10 0.5 10 EP VBGATE EN EN}}
+        {gap 5.5}
+        {mos XMQP p 20 0.5 10 DPR GPREP EPREF EPREF}
+    }
+    lappend rows {
+        {mos XMC2 p 2.5 1 4 PC PC VDD VDD}
+        {mos XMC3 p 2.5 1 66 EP PC VDD VDD}
+        {mos XMT4 p 5 0.5 8 VPT VPT VDD VDD}
+        {mos XMF2 p 5 0.5 5 NF VPT VDD VDD}
+        {mos XMN4 p 5 1 2 NA NA VDD VDD}
+        {mos XMN5 p 5 1 2 NB NA VDD VDD}
+        {mos XMN6 p 5 1 24 GNB NB VDD VDD}
+        {mos XMP4 p 5 1 2 PA PA VDD VDD}
+        {mos XMP5 p 5 1 2 PB PA VDD VDD}
+        {mos XMP6 p 5 1 16 GPB PB VDD VDD}
+        {mos XME4 p 5 2 2 EA EA VDD VDD}
+        {mos XME5 p 5 2 2 VBDRV EA VDD VDD}
+        {mos XMF6 p 2 8 4 PF PF VDD VDD}
+        {mos XMF7 p 2 8 1 DNR PF VDD VDD}
+        {mos XMF9 p 2 8 1 EPREF PF VDD VDD}
+    }
+    lappend rows {
+        {mos XMF1 p 4 4 1 NF VPB VDD VDD}
+        {mos XMT1 p 4 4 1 TX VPB VDD VDD}
+        {mos XMO1 p 4 4 10 IB1 VPB VDD VDD}
+        {mos XMO2 p 4 4 10 IB2 VPB VDD VDD}
+        {mos XMR3 p 4 4 5 VNB VPB VDD VDD}
+        {mos XMR4 p 4 4 5 VPB VPB VDD VDD}
+        {mos XMO3 p 4 4 10 IBC VPB VDD VDD}
+        {mos XMO4 p 4 4 1 IU VPB VDD VDD}
+    }
+    set nrows [llength $rows]
+
+    # track order in each channel: nets from the row below, nets from both, nets from above
+    for {set c 0} {$c <= $nrows} {incr c} {
+        set below {}
+        set above {}
+        if {$c > 0} {
+            foreach item [lindex $rows [expr {$c - 1}]] {
+                foreach net [lindex [bias_item_nets $item] 0] {
+                    if {$net ni $below} {lappend below $net}
+                }
+            }
+        }
+        if {$c < $nrows} {
+            foreach item [lindex $rows $c] {
+                foreach net [lindex [bias_item_nets $item] 1] {
+                    if {$net ni $above} {lappend above $net}
+                }
+            }
+        }
+        set order {}
+        foreach net $below {if {$net ni $above} {lappend order $net}}
+        foreach net $below {if {$net in $above} {lappend order $net}}
+        foreach net $above {if {$net ni $below} {lappend order $net}}
+        set tracks($c) $order
+    }
+
+    # channels and rows
+    set y 0.0
+    set width 0.0
+    set bias(pending) {}
+    for {set c 0} {$c <= $nrows} {incr c} {
+        set i 0
+        foreach net $tracks($c) {
+            set bias(track,$c,$net) [expr {$y + 0.8 + $i * 0.8}]
+            incr i
+        }
+        set y [expr {$y + 0.8 + $i * 0.8 + 1.2}]
+        foreach strap $bias(pending) {
+            bias_strap_draw $c {*}$strap
+        }
+        set bias(pending) {}
+        if {$c == $nrows} break
+
+        set bias(row) $c
+        set x 0.0
+        set height 0.0
+        set previous ""
+        set items [lindex $rows $c]
+        foreach item $items next [lrange $items 1 end] {
+            set kind [lindex $item 0]
+            if {$kind eq "gap"} {
+                set x [expr {$x + [lindex $item 1]}]
+                set previous gap
+                continue
+            }
+            if {$previous ne "" && !($kind eq "mos" && $previous eq "mos")} {
+                set x [expr {$x + 2.0}]
+            }
+            if {$kind eq "mos"} {
+                lassign [bias_mos $item $x $y [expr {[lindex $next 0] eq "mos"}]] w h
+            } else {
+                lassign [bias_$kind $item $x $y] w h
+            }
+            set x [expr {$x + $w}]
+            set height [expr {max($height, $h)}]
+            set previous $kind
+        }
+        set width [expr {max($width, $x)}]
+        set y [expr {$y + $height + 1.5}]
+    }
+    set bias(width) $width
+    set bias(height) $y
+
+    # nets met in more than one channel get a metal4 spine at the right
+    set spines {}
+    for {set c 0} {$c <= $nrows} {incr c} {
+        foreach net $tracks($c) {
+            lappend seen($net) $c
+            if {[llength $seen($net)] == 2} {lappend spines $net}
+        }
+    }
+    set xspine [expr {$width + 3.0}]
+    foreach net $spines {
+        set spinex($net) $xspine
+        set xspine [expr {$xspine + 0.8}]
+    }
+    for {set c 0} {$c <= $nrows} {incr c} {
+        foreach net $tracks($c) {
+            set yt $bias(track,$c,$net)
+            set xs $bias(xs,$c,$net)
+            if {[info exists spinex($net)]} {lappend xs $spinex($net)}
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 1.0)}]
+            bias_rect metal3 $x1 [expr {$yt - 0.19}] $x2 [expr {$yt + 0.19}]
+            if {[info exists spinex($net)]} {bias_via via3 $spinex($net) $yt}
+        }
+    }
+    foreach net $spines {
+        set ys [lmap c $seen($net) {set bias(track,$c,$net)}]
+        bias_rect metal4 [expr {$spinex($net) - 0.19}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] \
+            [expr {$spinex($net) + 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+    }
+
+    # labels on the spines, or on the one track
+    foreach net {EP EN GNB GPB IB1 IB2 IBC IU VDD VSS GNREP GPREP VBDRV VBGATE ENREF VMREF EPREF DNR DPR SENX SENY} {
+        set c [lindex $seen($net) 0]
+        if {[info exists spinex($net)]} {
+            bias_label $net metal4 $spinex($net) $bias(track,$c,$net)
+        } else {
+            bias_label $net metal3 [lindex $bias(xs,$c,$net) 0] $bias(track,$c,$net)
+        }
+    }
+
+    # straps of two nets must not meet
+    foreach one $bias(straps) {
+        lassign $one c1 l1 n1 x1 ya1 yb1
+        foreach two $bias(straps) {
+            lassign $two c2 l2 n2 x2 ya2 yb2
+            if {$c1 == $c2 && $l1 eq $l2 && $n1 ne $n2 && abs($x1 - $x2) < 0.6 && $ya1 < $yb2 + 0.5 && $ya2 < $yb1 + 0.5} {
+                puts "bias_gen: straps of $n1 and $n2 meet in channel $c1 at x $x1"
+            }
+        }
+    }
+    puts "bias_gen: [format %.2f $width] x [format %.2f $y] um, spines [llength $spines]"
 }
 
 # both cells, each into its own file
