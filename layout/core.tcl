@@ -14,7 +14,7 @@ proc draw_gain_core {} {
 
 # standby bias generator
 
-# units are um, painted on the 5 nm grid
+# um to internal units of 5 nm
 proc bias_i {um} {
     return [expr {int(round($um * 200.0))}]
 }
@@ -24,7 +24,7 @@ proc bias_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# one cut with its metal on both sides
+# one cut and its two metals
 proc bias_via {kind x y} {
     switch $kind {
         mcon {set cut 0.085; set lower locali; set upper metal1; set pad 0.16}
@@ -46,7 +46,7 @@ proc bias_label {net layer x y} {
     label $net c $layer
 }
 
-# generated cell moved so that its bounding box centre lands on x y
+# generated cell centred on x y
 proc bias_place {name x y} {
     select cell $name
     set bbox [box values]
@@ -57,8 +57,8 @@ proc bias_place {name x y} {
     select clear
 }
 
-# strap from a terminal to the net's track in the channel above or below;
-# straps up wait until the channel above is placed
+# strap from a terminal to its net's track in the channel below, or in the
+# channel above once that channel is placed
 proc bias_strap {net x y dir layer {via ""}} {
     global bias
     if {$dir eq "up"} {
@@ -84,7 +84,7 @@ proc bias_strap_draw {channel net x y layer via} {
     lappend bias(straps) [list $channel $layer $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
 }
 
-# nets each item takes up to the channel above and down to the one below
+# nets of an item above and below it
 proc bias_item_nets {item} {
     switch [lindex $item 0] {
         mos {
@@ -118,11 +118,11 @@ proc bias_item_nets {item} {
     }
 }
 
-# mos from the kit's generator, abutment box at x0 y0; drains, sources and
-# gates joined over the device, body taken from its guard ring.  A device
-# with a neighbour abutting on its right leaves the shared side of the ring
-# without contacts, because two cells' contact arrays on one edge fall out
-# of step.
+# mos with its abutment box at x0 y0, drains and sources joined on metal2
+# over the fingers and the body taken from the guard ring.  A device with an
+# abutting neighbour on its right leaves that side of its ring without
+# contacts, because the two cells' contact arrays on a shared edge are out
+# of step (licon.2).
 proc bias_mos {item x0 y0 {shared 0}} {
     lassign $item kind name type w l nf d g s b
     box values [bias_i $x0] [bias_i $y0] [bias_i $x0] [bias_i $y0]
@@ -174,7 +174,7 @@ proc bias_mos {item x0 y0 {shared 0}} {
     return [list $width $height]
 }
 
-# mim array, bottom plates joined on metal3 below, top plates on metal4 above
+# mim array, bottom plates joined on metal3 below it and top plates on metal4 above
 proc bias_cap {item x0 y0} {
     lassign $item kind name w l nx ny top bottom
     set px [expr {$w + 3.06}]
@@ -204,7 +204,8 @@ proc bias_cap {item x0 y0} {
     return [list $m3w [expr {$m3h + 3.1}]]
 }
 
-# row of res_high_po bars; joins are {first second end layer}, taps {net bar end}
+# res_high_po bars at 0.83 um pitch, joined as {first second end layer} and
+# tapped as {net bar end}
 proc bias_res {item x0 y0} {
     lassign $item kind name l nx joins taps
     set xc [expr {$x0 + 0.6 + ($nx - 1) / 2.0 * 0.83}]
@@ -237,8 +238,8 @@ proc bias_res {item x0 y0} {
     return [list [expr {($nx - 1) * 0.83 + 1.2}] [expr {$l + 4.2}]]
 }
 
-# isolated p-wells for the replicas: one deep n-well, its n-well ring at VDD
-# and a strip of n-well between the two p-wells
+# replicas in p-wells of their own, one deep n-well for both, with its n-well
+# ring and the strip between the p-wells tied to VDD
 proc bias_dnw {item x0 y0} {
     global bias
     set devices [lrange $item 1 end]
@@ -275,8 +276,14 @@ proc bias_dnw {item x0 y0} {
     bias_rect nsubdiffcont [expr {$xtap1 + 0.13}] [expr {$ytap - 0.085}] [expr {$xtap2 - 0.13}] [expr {$ytap + 0.085}]
     bias_strap VDD [expr {$xtap1 + 0.5}] $ytap down metal2 {mcon via1}
 
-    set bias(dnwell) $dnw
-    set bias(holes) $holes
+    foreach hole $holes device $devices {
+        lassign $hole hx1 hy1 hx2 hy2
+        puts [format "bias_gen: p-well of %s %.2f um2, %.2f um" [lindex $device 1] \
+            [expr {($hx2 - $hx1) * ($hy2 - $hy1)}] [expr {2 * ($hx2 - $hx1 + $hy2 - $hy1)}]]
+    }
+    lassign $dnw dx1 dy1 dx2 dy2
+    puts [format "bias_gen: deep n-well %.2f um2, %.2f um" \
+        [expr {($dx2 - $dx1) * ($dy2 - $dy1)}] [expr {2 * ($dx2 - $dx1 + $dy2 - $dy1)}]]
     return [list [lindex $well 2] [expr {[lindex $well 3] - $y0}]]
 }
 
@@ -285,7 +292,7 @@ proc draw_bias_gen {} {
     array unset bias
     snap internal
 
-    # serpentines and interleaved pairs of u-shaped 300 um units
+    # resistor joins: serpentines, and pairs of interleaved chains of u-shaped 300 um units
     set serpentine {}
     for {set i 0} {$i < 19} {incr i} {
         lappend serpentine [list $i [expr {$i + 1}] [expr {$i % 2 ? "bot" : "top"}] metal1]
@@ -300,21 +307,8 @@ proc draw_bias_gen {} {
     }
     set bends {{0 1 top metal1} {2 3 top metal1} {4 5 top metal1}}
 
-    # rows from the bottom up
+    # rows from the bottom up, mos items with the finger width
     set rows {}
-    lappend rows {
-        {cap XCF 25 25 8 2 NFC VSS}
-        {cap XCE1 25 25 1 1 VBDRV EP}
-        {cap XCT1 16 16 1 1 TX VSS}
-        {cap XCX1 10 10 1 1 EN SENX}
-        {cap XCY1 10 10 1 1 EP SENY}
-    }
-    lappend rows {
-        {cap XCP2 24.75 24.75 4 2 GPB VSS}
-        {cap XCE2 24.75 24.75 4 2 EP EN}
-        {cap XCN1 20 20 2 2 GNB NZ}
-        {cap XCP1 20 20 2 2 GPB PZ}
-    }
     lappend rows [list \
         [list res XRD 150 20 [lrange $serpentine 0 18] {{DB 0 bot} {ENREF 7 bot} {VMREF 9 bot} {EPREF 15 bot} {VDD 19 bot}}] \
         [list res XRT 150 14 [lrange $serpentine 0 12] {{VSS 0 bot} {TG 13 bot}}] \
@@ -325,6 +319,9 @@ proc draw_bias_gen {} {
         [list res XRN1 50 2 {{0 1 top metal1}} {{NB 0 bot} {NZ 1 bot}}] \
         [list res XRP1 50 2 {{0 1 top metal1}} {{PB 0 bot} {PZ 1 bot}}] \
         [list res XRQ 1.5 6 $bends {{GNREP 0 bot} {GNB 1 bot} {GPREP 2 bot} {GPB 3 bot} {VBGATE 4 bot} {VBDRV 5 bot}}] \
+        {cap XCF 25 25 4 4 NFC VSS} \
+        {cap XCP2 24.75 24.75 2 4 GPB VSS} \
+        {cap XCE2 24.75 24.75 2 4 EP EN} \
     ]
     lappend rows {
         {mos XMS1 n 1 1 1 DB DB VNB VSS}
@@ -345,6 +342,9 @@ proc draw_bias_gen {} {
         {mos XMT2 n 10 1 4 TX TG VSS VSS}
         {mos XMT3 n 5 1 2 VPT TX TG VSS}
     }
+
+    # XMC1 is drawn as two halves of 16 fingers in rows of their own, which
+    # keeps its 32 fingers of 16 um from making one row 530 um long
     lappend rows {
         {mos XMC1A n 1 16 16 PC NFC VSS VSS}
         {mos XMF8 n 1 16 1 DPR NF VSS VSS}
@@ -361,6 +361,12 @@ proc draw_bias_gen {} {
         {dnw {mos XMQN n 20 0.5 5 DNR GNREP ENREF ENREF} {mos XMV n 10 0.5 10 EP VBGATE EN EN}}
         {gap 5.5}
         {mos XMQP p 20 0.5 10 DPR GPREP EPREF EPREF}
+        {cap XCN1 20 20 4 1 GNB NZ}
+        {cap XCP1 20 20 4 1 GPB PZ}
+        {cap XCE1 25 25 1 1 VBDRV EP}
+        {cap XCT1 16 16 1 1 TX VSS}
+        {cap XCX1 10 10 1 1 EN SENX}
+        {cap XCY1 10 10 1 1 EP SENY}
     }
     lappend rows {
         {mos XMC2 p 2.5 1 4 PC PC VDD VDD}
@@ -391,7 +397,8 @@ proc draw_bias_gen {} {
     }
     set nrows [llength $rows]
 
-    # track order in each channel: nets from the row below, nets from both, nets from above
+    # tracks in each channel, nets of the row below first and those of the row
+    # above last, so that straps from the two rows do not cross
     for {set c 0} {$c <= $nrows} {incr c} {
         set below {}
         set above {}
@@ -460,10 +467,8 @@ proc draw_bias_gen {} {
         set width [expr {max($width, $x)}]
         set y [expr {$y + $height + 1.5}]
     }
-    set bias(width) $width
-    set bias(height) $y
 
-    # nets met in more than one channel get a metal4 spine at the right
+    # metal4 spines at the right for nets in more than one channel
     set spines {}
     for {set c 0} {$c <= $nrows} {incr c} {
         foreach net $tracks($c) {
@@ -493,7 +498,7 @@ proc draw_bias_gen {} {
             [expr {$spinex($net) + 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
     }
 
-    # labels on the spines, or on the one track
+    # labels
     foreach net {EP EN GNB GPB IB1 IB2 IBC IU VDD VSS GNREP GPREP VBDRV VBGATE ENREF VMREF EPREF DNR DPR SENX SENY} {
         set c [lindex $seen($net) 0]
         if {[info exists spinex($net)]} {
@@ -503,7 +508,7 @@ proc draw_bias_gen {} {
         }
     }
 
-    # straps of two nets must not meet
+    # straps of two nets that come too close
     foreach one $bias(straps) {
         lassign $one c1 l1 n1 x1 ya1 yb1
         foreach two $bias(straps) {
