@@ -725,7 +725,7 @@ C {sky130_fd_pr/res_high_po.sym} 7280 350 0 0 {name=RY7 W=0.35 L=300 model=res_h
 C {lab_pin.sym} 7280 320 0 1 {name=l337 lab=EP}
 C {lab_pin.sym} 7280 380 0 1 {name=l338 lab=ry6}
 C {lab_pin.sym} 7260 350 0 0 {name=l339 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1560 800 0 0 {name=RCF W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1560 800 0 0 {name=RCF W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 770 0 1 {name=l390 lab=NF}
 C {lab_pin.sym} 1560 830 0 1 {name=l391 lab=NFC}
 C {lab_pin.sym} 1540 800 0 0 {name=l392 lab=VSS}

@@ -601,7 +601,7 @@ proc draw_bias_gen {} {
         [list res XRT 150 14 [lrange $serpentine 0 12] {{VSS 0 bot} {TG 13 bot}}] \
         [list res XRL 150 8 [lrange $pairs 0 5] {{VMREF 0 bot} {DNR 5 bot} {VMREF 2 top} {DPR 7 top}}] \
         [list res XRXY 150 28 $pairs {{EN 0 bot} {SENX 5 bot} {VDD 25 bot} {VSS 2 top} {SENY 19 top} {EP 27 top}}] \
-        [list res XRCF 150 16 [lrange $serpentine 0 14] {{NFC 0 bot} {NF 15 bot}}] \
+        [list res XRCF 150 10 [lrange $serpentine 0 8] {{NFC 0 bot} {NF 9 bot}}] \
         [list res XRR1 71 2 {{0 1 top metal1}} {{VSS 0 bot} {NS 1 bot}}] \
         [list res XRN1 50 2 {{0 1 top metal1}} {{NB 0 bot} {NZ 1 bot}}] \
         [list res XRP1 50 2 {{0 1 top metal1}} {{PB 0 bot} {PZ 1 bot}}] \

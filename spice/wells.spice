@@ -7,6 +7,6 @@
 xcore_pwell EN VDD caplog_junction_pw2dn area=1873 perim=175.3
 xcore_dnwell VSS VDD caplog_junction_ps2dn area=2157.2 perim=187.9
 xcore_nwell VSS EP caplog_junction_pd2nw area=3454.5 perim=237.7
-xbias_pwell EN VDD caplog_junction_pw2dn area=200 perim=60
-xbias_dnwell VSS VDD caplog_junction_ps2dn area=450 perim=90
+xbias_pwell EN VDD caplog_junction_pw2dn area=149.8 perim=49.2
+xbias_dnwell VSS VDD caplog_junction_ps2dn area=558.5 perim=94.8
 .ends core_wells
