@@ -54,7 +54,7 @@ signoff: netlists
 # runs, because this configuration includes no locked limits for the lock check.
 # The two passive crossings are then run again at 1.98 V for the loop margins of
 # OA1 and the control port and for start-up, which move with the supply.
-crossings: netlists
+crossings: netlists layout
 	signoff run -j $(CORES) --only spec crossings/caplog_crossings.toml
 	signoff sim -j $(CORES) --out build/signoff/caplog_crossings_1v98 \
 	  --corner ss_cold_low_rc,ff_hot_high_rc --at vdd=1.98 \

@@ -65,7 +65,7 @@ Noted without a row: threshold mismatch does not scale with temperature while th
 Review of the first circuit
 ---------------------------
 
-With every locked row met on the schematic at the three corners, the netlists, operating points and waveforms of the first circuit were read against the plan's sections on corners and mismatch, layout, model and datasheet, and runs outside CI at tt added the distortion away from 0 dB. DR10 to DR14 came from that review. DR11 and DR12 concern the behavioural model, which is not built yet, so their cover is still open and listed in ``signoff/pending``. DR15 concerns the layout and is recorded with it.
+With every locked row met on the schematic at the three corners, the netlists, operating points and waveforms of the first circuit were read against the plan's sections on corners and mismatch, layout, model and datasheet, and runs outside CI at tt added the distortion away from 0 dB. DR10 to DR14 came from that review. DR11 and DR12 concern the behavioural model, which is not built yet, so their cover is still open and listed in ``signoff/pending``. DR15 concerns the layout, and its cover is the drawn core's configuration, ``signoff/caplog_core.toml`` (``doc/layout.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +100,11 @@ With every locked row met on the schematic at the three corners, the netlists, o
      - major
      - The gain-law and noise benches read devices inside gain_core by instance name, which extraction renumbers, and the four core currents cannot be recovered from EN, EP, SJIN and SJOUT.
      - gain_core has one drain pin per device (SJINN, SJINP, SJOUTN, SJOUTP), joined in caplog_open. Benches read the four currents from 0 V sources on those pins, and the noise post sums every generator of a type under a block. No bench or script names a device inside gain_core or bias_gen.
-     - ``gainlaw``, ``halves`` and ``noise`` on the schematic; on the extracted core once it is drawn.
+     - ``gainlaw``, ``halves`` and ``noise``, which run on the extracted gain_core and bias_gen.
+   * - DR15
+     - major
+     - With units of five fingers in an abutted ABBA row, every A-B joint of the NMOS pair is a shared EN source, so both row ends fall on drains. A dummy sharing that strip shorts the drain to EN or forms a real device there, and LVS fails. The well junctions at ENREF and EPREF sit on inner nets of bias_gen and cannot move above the cell.
+     - Each core device is two units with an even finger count (20 fingers for N, 40 for P) in a cross-coupled quad, A B over B A, so every row ends on EN (EP) and the joint between the units of a row is a source. One dummy finger with gate, source and drain on EN (EP) closes each row end. The ENREF and EPREF junctions (167 and 212 um2) are dropped, with the reason in ``doc/layout.rst``.
+     - LVS of gain_core and bias_gen in ``signoff/caplog_core.toml``, whose planted fault pquad_well_at_vdd moves the P pair's well from EP to VDD and is caught by LVS.
 
 The corners were also crossed outside CI (``make crossings``, results in ``doc/crossings.rst``). At ss, -40 C with low capacitors the control port's copier loops had 31 degrees; their Miller capacitors were raised to 9.8 and 8.5 pF (design note *Copier margin at ss, -40 C with low capacitors*). The copier's replicas were matched against the core in a 20-sample run at tt (row halves_mismatch, bench ``halves``).
