@@ -91,3 +91,18 @@ Near the limits
 ~~~~~~~~~~~~~~~
 
 pm_vtoi at ss_cold_low_rc lies 3.2 degrees above its limit at 1.62 V (48.2 deg) and 2.1 degrees at 1.98 V (47.1 deg), and pm_tia there (49.8 deg at 1.62 V) 4.8 degrees. Start-up at ff_hot_high_rc (389.7 us at 1.62 V, 393.8 us at 1.98 V) is slower than at any locked corner (361.1 us at ss_cold in the sign-off run at commit 5684502).
+
+On the drawn core
+-----------------
+
+The crossings configuration now simulates gain_core and bias_gen from their extraction, as ``signoff/caplog.toml`` does, and ``make crossings`` builds the layout first. The whole configuration has not been run again on the drawn core. Only loop_vtoi was, with ``signoff sim`` at the two crossings at 1.62 V and at ss_cold_low_rc at 1.98 V, because the extraction cost OA1's loop most of its margin.
+
+=========================== ========================== =================================
+Crossing                    Miller capacitors 25.6 pF  Miller capacitors 30.3 pF, undone
+=========================== ========================== =================================
+ss_cold_low_rc, 1.62 V      43.6 deg, missed           51.1 deg
+ff_hot_low_vdd, 1.62 V      49.1 deg                   54.5 deg
+ss_cold_low_rc, 1.98 V      not run                    48.8 deg
+=========================== ========================== =================================
+
+The first column is the present circuit (commit ba8ef18). The second is that of commit 71914bb, where OA1's Miller capacitors were raised, which mended the crossing but missed the locked noise_budget row at ss_cold (1.52 dB against 1.5 dB) and was taken back (design note *OA1's loop margin on the extracted core*). The miss at ss_cold_low_rc is therefore open and listed in ``signoff/pending``. The other figures on this page come from the schematic.

@@ -73,7 +73,7 @@ Wiring capacitance from the folded extraction of ``make layout`` at the commit o
      -
      - EP 74.5
 
-Each drain pin stays under the 50 fF that the plan gave a summing junction, but SJIN and SJOUT, where two pins are joined, carry 66.4 fF of core wiring. The schematic had estimated 15 fF a pin. The loop margins of OA1 and OA2 on the extracted core are in the README's results table.
+Each drain pin stays under the 50 fF that the plan gave a summing junction, but SJIN and SJOUT, where two pins are joined, carry 66.4 fF of core wiring. The schematic had estimated 15 fF a pin. The extraction cost OA1's loop about 6 degrees of phase margin, most of it through the wiring of the bias generator's element loop. The locked corners keep 2.8 degrees or more, and the crossing ss_cold_low_rc falls under the limit (design note *OA1's loop margin on the extracted core*, ``doc/crossings.rst``). The loop margins on the extracted core are in the README's results table.
 
 Sign-off of the drawn core
 --------------------------

@@ -10,15 +10,14 @@ XOA1 VMID SENSE OA1OUT CP CN IB VDD VSS ota_ab
 XRD OA1OUT EN VSS sky130_fd_pr__res_high_po W=1 L=29.6 mult=1 m=1
 
 * miller networks, one per output gate
-* 30.3 pF each holds the low-end crossover near 1.2 MHz against the loop gain
-* of 150 kOhm and the two-unit core with the drawn bias generator's wiring, and
-* the +20 dB response within 1 dB to 20 kHz at ss, -40 C, where the loop gain
-* is lowest
-XCCP OA1OUT CPM sky130_fd_pr__cap_mim_m3_1 W=123 L=123 mult=1 m=1
-* 10.7 kOhm keeps the miller zero near the SJIN pole of 150 kOhm against the core drains
-XRZP CPM CP VSS sky130_fd_pr__res_high_po W=1 L=32 mult=1 m=1
-XCCN OA1OUT CNM sky130_fd_pr__cap_mim_m3_1 W=123 L=123 mult=1 m=1
-XRZN CNM CN VSS sky130_fd_pr__res_high_po W=1 L=32 mult=1 m=1
+* 25.6 pF each holds the low-end crossover near 1.3 MHz against the loop gain
+* of 150 kOhm and the two-unit core, and the +20 dB response within 1 dB to
+* 20 kHz at ss, -40 C, where the loop gain is lowest
+XCCP OA1OUT CPM sky130_fd_pr__cap_mim_m3_1 W=113 L=113 mult=1 m=1
+* 12.7 kOhm puts the miller zero near the SJIN pole of 150 kOhm against the core drains
+XRZP CPM CP VSS sky130_fd_pr__res_high_po W=1 L=38 mult=1 m=1
+XCCN OA1OUT CNM sky130_fd_pr__cap_mim_m3_1 W=113 L=113 mult=1 m=1
+XRZN CNM CN VSS sky130_fd_pr__res_high_po W=1 L=38 mult=1 m=1
 
 * estimated wire loads
 CWSJ SJIN VSS 20f

@@ -52,7 +52,7 @@ The figures below come from one `signoff run -j 7 signoff/caplog.toml` at commit
 | model | within 0.3 dB | no model yet, open |  |  |  |
 | core_startup | at most 500 us | 318 us | 407 us (ss_cold) | extracted core alone | `core_startup` of signoff/caplog_core.toml |
 
-The drawn core's own configuration, `signoff run signoff/caplog_core.toml` at commit bbacd6d, gave SIGNOFF PASS: zero DRC errors and an LVS match for gain_core and bias_gen, the core_startup row above, and its planted layout fault pquad_well_at_vdd caught by LVS. The rows that are still open, with their reasons, are listed in signoff/pending, which CI prints. The crossings of the ranges (slow and cold or fast and hot at 1.62 V, and passives against transistors) are run outside CI by `make crossings` on the schematic, before the core was drawn; their figures and the run that made them are in doc/crossings.rst.
+The drawn core's own configuration, `signoff run signoff/caplog_core.toml` at commit bbacd6d, gave SIGNOFF PASS: zero DRC errors and an LVS match for gain_core and bias_gen, the core_startup row above, and its planted layout fault pquad_well_at_vdd caught by LVS. The rows that are still open, with their reasons, are listed in signoff/pending, which CI prints. The crossings of the ranges (slow and cold or fast and hot at 1.62 V, and passives against transistors) are run outside CI by `make crossings`. Their full run was on the schematic, before the core was drawn. On the extracted core only loop_vtoi was run again there, and pm_vtoi at ss, 1.62 V, -40 C with low resistors and capacitors is missed (43.6 deg against 45), which signoff/pending lists. The figures and the runs that made them are in doc/crossings.rst.
 
 ## Pins
 

@@ -23,15 +23,18 @@ Runs of loop_vtoi at ff_hot with one extracted cell at a time, and with capacito
 
 The element loop (VBDRV, VBGATE, MV) and the I_CELL source slow down under the wiring, and OA1's loop meets them at EN and EP (design note *Bias element current at the negative input peak*). The drawn summing junctions (66 fF each against 15 fF estimated a pin) cost the gain core's part.
 
-## Fix
+## Attempt
 
-OA1's Miller capacitors go from 113 to 123 um a side (25.6 to 30.3 pF), and R_Z from 38 to 32 um, so that R_Z times C_C and the Miller zero stay where they were. Runs with `signoff sim` on the extracted core:
+OA1's Miller capacitors were raised from 113 to 123 um a side (25.6 to 30.3 pF), and R_Z from 38 to 32 um, so that R_Z times C_C and the Miller zero stayed where they were. Runs with `signoff sim` on the extracted core:
 
 | Figure | 25.6 pF | 30.3 pF |
 |---|---|---|
 | pm_vtoi, worst of tt, ss_cold and ff_hot | 47.8 deg (ff_hot) | 54.0 deg (ff_hot) |
 | pm_vtoi at ss_cold_low_rc | 43.6 deg | 51.1 deg |
 | pm_vtoi at ff_hot_low_vdd | 49.1 deg | 54.5 deg |
+| pm_vtoi at ss_cold_low_rc, 1.98 V | not run | 48.8 deg |
 | bandwidth, worst corner | 0.54 dB (ss_cold) | 0.73 dB (ss_cold) |
 
-The lower crossover costs flatness at +20 dB, where the loop gain is lowest, and the bandwidth row keeps 0.27 dB of its 1 dB.
+The whole sign-off run at that circuit (`signoff run -j 7 signoff/caplog.toml` at commit 71914bb) then missed noise_budget at ss_cold with 1.52 dB against 1.5 dB (1.39 dB with 25.6 pF). The output noise rose from 29.8 to 30.3 uVrms, and the bias generator's share from about 7.6 to 9.4 uVrms, because OA1's loop, which holds the noise of EN and EP out of the summing junction, has less gain left at the top of the audio band. The change was taken back, so the locked rows stay met and the crossing ss_cold_low_rc keeps its miss of pm_vtoi, listed in signoff/pending.
+
+A fix has to give OA1's loop its phase without lowering its gain in the audio band, for example less wiring capacitance on the bias generator's element loop and its replicas, whose nodes each cost about a degree above, or a faster element loop.
