@@ -306,11 +306,6 @@ proc bias_i {um} {
     return [expr {int(round($um * 200.0))}]
 }
 
-proc bias_rect {layer x1 y1 x2 y2} {
-    box values [bias_i $x1] [bias_i $y1] [bias_i $x2] [bias_i $y2]
-    paint $layer
-}
-
 # one cut and its two metals
 proc bias_via {kind x y} {
     switch $kind {
@@ -320,12 +315,12 @@ proc bias_via {kind x y} {
         via3 {set cut 0.16; set lower metal3; set upper metal4; set pad 0.19}
     }
     if {$kind eq "mcon"} {
-        bias_rect locali [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+        core_rect locali [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
     } else {
-        bias_rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        core_rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     }
-    bias_rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    bias_rect $kind [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    core_rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    core_rect $kind [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
 }
 
 proc bias_label {net layer x y} {
@@ -362,7 +357,7 @@ proc bias_strap_draw {channel net x y layer via} {
     }
     set yt $bias(track,$channel,$net)
     set half [expr {$layer eq "metal2" ? 0.16 : 0.19}]
-    bias_rect $layer [expr {$x - $half}] [expr {min($y, $yt)}] [expr {$x + $half}] [expr {max($y, $yt)}]
+    core_rect $layer [expr {$x - $half}] [expr {min($y, $yt)}] [expr {$x + $half}] [expr {max($y, $yt)}]
     if {$via ne ""} {
         foreach kind $via {bias_via $kind $x $y}
     }
@@ -434,7 +429,7 @@ proc bias_mos {item x0 y0 {shared 0}} {
     set gfirst [expr {$xc - ($nf - 1) / 2.0 * $pitch}]
     set glast [expr {$xc + ($nf - 1) / 2.0 * $pitch}]
     set ygate [expr {$yc + $w / 2.0 + $polycont}]
-    bias_rect metal1 [expr {$gfirst - $l / 2.0 + 0.02}] [expr {$ygate - 0.115}] \
+    core_rect metal1 [expr {$gfirst - $l / 2.0 + 0.02}] [expr {$ygate - 0.115}] \
         [expr {$glast + $l / 2.0 - 0.02}] [expr {$ygate + 0.115}]
 
     # drains on even stripes, sources on odd ones
@@ -451,8 +446,8 @@ proc bias_mos {item x0 y0 {shared 0}} {
             set xsource $x
         }
     }
-    bias_rect metal2 [expr {$xfirst - 0.16}] [expr {$ydrain - 0.16}] [expr {$xdrain + 0.16}] [expr {$ydrain + 0.16}]
-    bias_rect metal2 [expr {$xfirst + $pitch - 0.16}] [expr {$ysource - 0.16}] [expr {$xsource + 0.16}] [expr {$ysource + 0.16}]
+    core_rect metal2 [expr {$xfirst - 0.16}] [expr {$ydrain - 0.16}] [expr {$xdrain + 0.16}] [expr {$ydrain + 0.16}]
+    core_rect metal2 [expr {$xfirst + $pitch - 0.16}] [expr {$ysource - 0.16}] [expr {$xsource + 0.16}] [expr {$ysource + 0.16}]
 
     bias_strap $d $xfirst $ydrain up metal2
     bias_strap $g $glast [expr {$ygate + 0.05}] up metal2 via1
@@ -476,14 +471,14 @@ proc bias_cap {item x0 y0} {
     set m3left [expr {$xc - $m3w / 2.0}]
     set m3bottom [expr {$yc - $m3h / 2.0}]
     set m3top [expr {$yc + $m3h / 2.0}]
-    bias_rect metal3 $m3left [expr {$m3bottom - 1.6}] [expr {$m3left + $m3w}] $m3bottom
+    core_rect metal3 $m3left [expr {$m3bottom - 1.6}] [expr {$m3left + $m3w}] $m3bottom
 
     for {set i 0} {$i < $nx} {incr i} {
         set capleft [expr {$m3left + $i * $px + 0.2}]
-        bias_rect metal4 [expr {$capleft + 0.5}] [expr {$m3top - 0.2 - $l / 2.0}] \
+        core_rect metal4 [expr {$capleft + 0.5}] [expr {$m3top - 0.2 - $l / 2.0}] \
             [expr {$capleft + 2.5}] [expr {$m3top + 1.5}]
     }
-    bias_rect metal4 [expr {$m3left + 0.7}] [expr {$m3top + 1.0}] \
+    core_rect metal4 [expr {$m3left + 0.7}] [expr {$m3top + 1.0}] \
         [expr {$m3left + ($nx - 1) * $px + 2.7}] [expr {$m3top + 1.5}]
 
     bias_strap $top [expr {$m3left + 1.7}] [expr {$m3top + 1.25}] up metal4
@@ -510,11 +505,11 @@ proc bias_res {item x0 y0} {
         set x1 [expr {$xbar0 + $first * 0.83}]
         set x2 [expr {$xbar0 + $second * 0.83}]
         if {$layer eq "metal1"} {
-            bias_rect metal1 [expr {$x1 - 0.125}] [lindex $ypad($end) 0] [expr {$x2 + 0.125}] [lindex $ypad($end) 1]
+            core_rect metal1 [expr {$x1 - 0.125}] [lindex $ypad($end) 0] [expr {$x2 + 0.125}] [lindex $ypad($end) 1]
         } else {
             bias_via via1 $x1 $yvia($end)
             bias_via via1 $x2 $yvia($end)
-            bias_rect metal2 $x1 [expr {$yvia($end) - 0.16}] $x2 [expr {$yvia($end) + 0.16}]
+            core_rect metal2 $x1 [expr {$yvia($end) - 0.16}] $x2 [expr {$yvia($end) + 0.16}]
         }
     }
     foreach tap $taps {
@@ -547,8 +542,8 @@ proc bias_dnw {item x0 y0} {
     set right [expr {$xdev - $margin - $strip}]
     set dnw [list [expr {$x0 + 0.4}] [expr {$y0 + 0.4}] [expr {$right + $inset}] [expr {$top + $inset}]]
     set well [list $x0 $y0 [expr {$right + $inset + 0.4}] [expr {$top + $inset + 0.4}]]
-    bias_rect dnwell {*}$dnw
-    bias_rect nwell {*}$well
+    core_rect dnwell {*}$dnw
+    core_rect nwell {*}$well
     foreach hole $holes {
         box values {*}[lmap v $hole {bias_i $v}]
         erase nwell
@@ -558,9 +553,9 @@ proc bias_dnw {item x0 y0} {
     set ytap [expr {[lindex $dnw 1] + 0.3}]
     set xtap1 [expr {[lindex $dnw 0] + 0.3}]
     set xtap2 [expr {[lindex $dnw 2] - 0.3}]
-    bias_rect nsubdiff $xtap1 [expr {$ytap - 0.25}] $xtap2 [expr {$ytap + 0.25}]
-    bias_rect locali [expr {$xtap1 + 0.05}] [expr {$ytap - 0.085}] [expr {$xtap2 - 0.05}] [expr {$ytap + 0.085}]
-    bias_rect nsubdiffcont [expr {$xtap1 + 0.13}] [expr {$ytap - 0.085}] [expr {$xtap2 - 0.13}] [expr {$ytap + 0.085}]
+    core_rect nsubdiff $xtap1 [expr {$ytap - 0.25}] $xtap2 [expr {$ytap + 0.25}]
+    core_rect locali [expr {$xtap1 + 0.05}] [expr {$ytap - 0.085}] [expr {$xtap2 - 0.05}] [expr {$ytap + 0.085}]
+    core_rect nsubdiffcont [expr {$xtap1 + 0.13}] [expr {$ytap - 0.085}] [expr {$xtap2 - 0.13}] [expr {$ytap + 0.085}]
     bias_strap VDD [expr {$xtap1 + 0.5}] $ytap down metal2 {mcon via1}
 
     foreach hole $holes device $devices {
@@ -775,13 +770,13 @@ proc draw_bias_gen {} {
             if {[info exists spinex($net)]} {lappend xs $spinex($net)}
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}]
             set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.19, $x1 + 1.0)}]
-            bias_rect metal3 $x1 [expr {$yt - 0.19}] $x2 [expr {$yt + 0.19}]
+            core_rect metal3 $x1 [expr {$yt - 0.19}] $x2 [expr {$yt + 0.19}]
             if {[info exists spinex($net)]} {bias_via via3 $spinex($net) $yt}
         }
     }
     foreach net $spines {
         set ys [lmap c $seen($net) {set bias(track,$c,$net)}]
-        bias_rect metal4 [expr {$spinex($net) - 0.19}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] \
+        core_rect metal4 [expr {$spinex($net) - 0.19}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] \
             [expr {$spinex($net) + 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
     }
 
