@@ -141,6 +141,42 @@ case settle_never_fails {
     fails {meas::settle {0 1 2} {0 0.5 0.7} 1.0 0.05 0} "meas: waveform never settles"
 }
 
+# start-up currents: 0.48 uA reached with a 40 us time constant after 100 us,
+# a dead start resting at 3 pA, and a start that runs away to 2 uA
+proc start_wave {final rest} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set time [expr {$index * 1e-6}]
+        lappend times $time
+        lappend values [expr {$time < 1e-4 ? $rest : $final - ($final - $rest) * exp(-($time - 1e-4) / 4e-5)}]
+    }
+    return [list $times $values]
+}
+
+case startup_in_band {
+    lassign [start_wave 0.48e-6 3e-12] times values
+    lassign [meas::startup $times $values 1e-4 0.05 1e-5 0.16e-6 1.44e-6] final settle
+    near $final 0.48e-6 1e-12 "final current"
+    near $settle [expr {9e-5 + 4e-5 * log((0.48e-6 - 3e-12) / (0.05 * 0.48e-6))}] 1.1e-6 "settling time"
+}
+
+case startup_dead_refused {
+    lassign [start_wave 3e-12 3e-12] times values
+    near [meas::settle $times $values 3e-12 0.05 1e-5] 0.0 0 "settling of the dead start"
+    fails {meas::startup $times $values 1e-4 0.05 1e-5 0.16e-6 1.44e-6} "meas: final value 3e-12 lies outside*"
+}
+
+case startup_above_band_refused {
+    lassign [start_wave 2e-6 3e-12] times values
+    fails {meas::startup $times $values 1e-4 0.05 1e-5 0.16e-6 1.44e-6} "meas: final value 2e-06 lies outside*"
+}
+
+case startup_bad_band_fails {
+    lassign [start_wave 0.48e-6 3e-12] times values
+    fails {meas::startup $times $values 1e-4 0.05 1e-5 1.44e-6 0.16e-6} "meas: bad standby band*"
+}
+
 # a loop T broken at a node whose two sides have impedances z1 and z2:
 # Tv = T (1 + z1/z2) + z1/z2 and Ti = T (1 + z2/z1) + z2/z1
 case middlebrook_recovers_loop {

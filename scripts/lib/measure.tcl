@@ -335,6 +335,18 @@ proc ::meas::settle {times values final tolerance start} {
     return [expr {$last - $start}]
 }
 
+# settling of a start-up, as settle does, refused unless the final value lies
+# in low..high: a circuit that never starts rests on its leakage, and settles
+# against that at once. Returns the final value and the settling time.
+proc ::meas::startup {times values span tolerance start low high} {
+    Require {$low > 0 && $high > $low} "bad standby band $low to $high"
+    set final [final $times $values $span]
+    if {$final < $low || $final > $high} {
+        error [format "meas: final value %.4g lies outside the standby band %.4g to %.4g" $final $low $high]
+    }
+    return [list $final [settle $times $values $final $tolerance $start]]
+}
+
 # complex numbers as {re im} pairs
 proc ::meas::cdiv {a b} {
     lassign $a ar ai
