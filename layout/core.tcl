@@ -596,7 +596,7 @@ proc draw_bias_gen {} {
         [list res XRT 150 14 [lrange $serpentine 0 12] {{VSS 0 bot} {TG 13 bot}}] \
         [list res XRL 150 8 [lrange $pairs 0 5] {{VMREF 0 bot} {DNR 5 bot} {VMREF 2 top} {DPR 7 top}}] \
         [list res XRXY 150 28 $pairs {{EN 0 bot} {SENX 5 bot} {VDD 25 bot} {VSS 2 top} {SENY 19 top} {EP 27 top}}] \
-        [list res XRCF 150 10 [lrange $serpentine 0 8] {{NFC 0 bot} {NF 9 bot}}] \
+        [list res XRCF 150 16 [lrange $serpentine 0 14] {{NFC 0 bot} {NF 15 bot}}] \
         [list res XRR1 71 2 {{0 1 top metal1}} {{VSS 0 bot} {NS 1 bot}}] \
         [list res XRN1 50 2 {{0 1 top metal1}} {{NB 0 bot} {NZ 1 bot}}] \
         [list res XRP1 50 2 {{0 1 top metal1}} {{PB 0 bot} {PZ 1 bot}}] \
@@ -623,6 +623,12 @@ proc draw_bias_gen {} {
         {mos XME3 n 10 4 2 VBDRV SENX ET VSS}
         {mos XMT2 n 10 1 4 TX TG VSS VSS}
         {mos XMT3 n 5 1 2 VPT TX TG VSS}
+        {mos XMS3 n 1 0.5 2 NF BYPASS NFC VSS}
+        {mos XMS7 n 1 1 1 BYPASS TIMER VSS VSS}
+        {mos XMS5 n 1 1 1 TIMER DB VSS VSS}
+        {gap 5.5}
+        {mos XMS6 p 1 1 1 BYPASS TIMER VDD VDD}
+        {mos XMS4 p 1 16 1 TIMER VPB VDD VDD}
     }
 
     # XMC1 is drawn as two halves of 16 fingers in rows of their own, which
@@ -645,6 +651,7 @@ proc draw_bias_gen {} {
         {mos XMQP p 20 0.5 10 DPR GPREP EPREF EPREF}
         {cap XCN1 20 20 4 1 GNB NZ}
         {cap XCP1 20 20 4 1 GPB PZ}
+        {cap XCS1 20 20 4 1 TIMER VSS}
         {cap XCE1 25 25 1 1 VBDRV EP}
         {cap XCT1 16 16 1 1 TX VSS}
         {cap XCX1 10 10 1 1 EN SENX}
