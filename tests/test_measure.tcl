@@ -156,20 +156,27 @@ proc start_wave {final rest} {
 
 case startup_in_band {
     lassign [start_wave 0.48e-6 3e-12] times values
-    lassign [meas::startup $times $values 1e-4 0.05 1e-5 0.16e-6 1.44e-6] final settle
+    lassign [meas::startup $times $values 1e-4 0.05 1e-5 0.16e-6 1.44e-6] final settle reached
     near $final 0.48e-6 1e-12 "final current"
     near $settle [expr {9e-5 + 4e-5 * log((0.48e-6 - 3e-12) / (0.05 * 0.48e-6))}] 1.1e-6 "settling time"
+    near $reached 1 0 "band reached"
 }
 
-case startup_dead_refused {
+case startup_dead_never_settles {
     lassign [start_wave 3e-12 3e-12] times values
-    near [meas::settle $times $values 3e-12 0.05 1e-5] 0.0 0 "settling of the dead start"
-    fails {meas::startup $times $values 1e-4 0.05 1e-5 0.16e-6 1.44e-6} "meas: final value 3e-12 lies outside*"
+    near [meas::settle $times $values 3e-12 0.05 1e-5] 0.0 0 "settling of the dead start against itself"
+    lassign [meas::startup $times $values 1e-4 0.05 1e-5 0.16e-6 1.44e-6] final settle reached
+    near $final 3e-12 1e-18 "final current"
+    near $settle 990e-6 1e-12 "settling time"
+    near $reached 0 0 "band reached"
 }
 
-case startup_above_band_refused {
+case startup_above_band_never_settles {
     lassign [start_wave 2e-6 3e-12] times values
-    fails {meas::startup $times $values 1e-4 0.05 1e-5 0.16e-6 1.44e-6} "meas: final value 2e-06 lies outside*"
+    lassign [meas::startup $times $values 1e-4 0.05 1e-5 0.16e-6 1.44e-6] final settle reached
+    near $final 2e-6 1e-12 "final current"
+    near $settle 990e-6 1e-12 "settling time"
+    near $reached 0 0 "band reached"
 }
 
 case startup_bad_band_fails {

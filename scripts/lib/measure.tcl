@@ -335,16 +335,19 @@ proc ::meas::settle {times values final tolerance start} {
     return [expr {$last - $start}]
 }
 
-# settling of a start-up, as settle does, refused unless the final value lies
-# in low..high: a circuit that never starts rests on its leakage, and settles
-# against that at once. Returns the final value and the settling time.
+# settling of a start-up against its final value, as settle does, but only
+# once that value lies in the standby band low..high. A circuit that never
+# starts rests on leakage or a wrong state and would settle against it at
+# once, so a final value outside the band counts as never settled, and the
+# settling time is the whole waveform after start. Returns the final value,
+# the settling time and whether the band was reached.
 proc ::meas::startup {times values span tolerance start low high} {
     Require {$low > 0 && $high > $low} "bad standby band $low to $high"
     set final [final $times $values $span]
     if {$final < $low || $final > $high} {
-        error [format "meas: final value %.4g lies outside the standby band %.4g to %.4g" $final $low $high]
+        return [list $final [expr {[lindex $times end] - $start}] 0]
     }
-    return [list $final [settle $times $values $final $tolerance $start]]
+    return [list $final [settle $times $values $final $tolerance $start] 1]
 }
 
 # complex numbers as {re im} pairs

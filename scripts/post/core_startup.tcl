@@ -3,10 +3,12 @@ source [file join [file dirname [info script]] common.tcl]
 # Standby drain current of each core device at 0 dB (uA), as the bias
 # generator sets it at each corner of the drawn core's configuration, from
 # the whole VCA's idle operating point. A core whose bias generator never
-# starts rests at picoamperes and would settle against that at once, so each
-# final current must lie between a third and three times its standby current.
-# The band is far wider than the spread of the standby current over the
-# corners, and a corner missing here has no band and fails.
+# starts rests far from it and would settle against that at once, so each
+# final current must lie between a third and three times its standby current
+# before its settling counts; one that does not has not started within the
+# run, and its settling time is the whole run after the ramp. The band is far
+# wider than the spread of the standby current over the corners, and a corner
+# missing here has no band and fails.
 set standby {
     tt      {process tt vdd 1.8  temp 27  ua 0.48}
     ss_cold {process ss vdd 1.62 temp -40 ua 0.44}
@@ -43,11 +45,11 @@ foreach {name ramp} {slow 100e-6 fast 10e-6} {
         foreach value [raw::vector $plot i(vsense_$sense)] {
             lappend current [expr {abs($value)}]
         }
-        if {[catch {meas::startup $times $current 100e-6 0.05 $ramp $low $high} result]} {
-            puts stderr "core_startup: $device after the $name ramp at $corner: $result"
-            exit 1
+        lassign [meas::startup $times $current 100e-6 0.05 $ramp $low $high] final settle reached
+        if {!$reached} {
+            puts stderr [format "core_startup: %s after the %s ramp at %s ends at %.4g uA, outside its standby band of %.3g to %.3g uA, so it has not started" \
+                $device $name $corner [expr {1e6 * $final}] [expr {1e6 * $low}] [expr {1e6 * $high}]]
         }
-        lassign $result final settle
         figure ${device}_${name}_ua [expr {1e6 * $final}]
         figure ${device}_settle_${name}_us [expr {1e6 * $settle}]
         if {$settle > $worst} { set worst $settle }

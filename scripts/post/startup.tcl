@@ -6,8 +6,10 @@ source [file join [file dirname [info script]] common.tcl]
 # whose bias generator never starts does not rest at leakage: its unbiased
 # amplifiers draw 82 uA at ss_cold and 360 uA at tt, inside the 65 to 105 uA
 # that the power bench gives over the locked corners. The final current must
-# therefore lie within 15% of the standby current of its own corner, and a
-# corner missing here has no band and fails.
+# therefore lie within 15% of the standby current of its own corner before
+# its settling counts; one that does not has not started within the run, and
+# its settling time is the whole run after the ramp. A corner missing here has
+# no band and fails.
 set standby {
     tt                 {process tt vdd 1.8  temp 27  ua 83.2}
     ss_cold            {process ss vdd 1.62 temp -40 ua 64.8}
@@ -51,11 +53,11 @@ foreach {name ramp} {slow 100e-6 fast 10e-6} {
     foreach value [raw::vector $plot i(vsupply)] {
         lappend current [expr {-$value}]
     }
-    if {[catch {meas::startup $times $current 100e-6 0.05 $ramp $low $high} result]} {
-        puts stderr "startup: supply current after the $name ramp at $corner: $result"
-        exit 1
+    lassign [meas::startup $times $current 100e-6 0.05 $ramp $low $high] final settle reached
+    if {!$reached} {
+        puts stderr [format "startup: supply current after the %s ramp at %s ends at %.4g uA, outside its standby band of %.4g to %.4g uA, so the VCA has not started" \
+            $name $corner [expr {1e6 * $final}] [expr {1e6 * $low}] [expr {1e6 * $high}]]
     }
-    lassign $result final settle
     figure settle_${name}_us [expr {1e6 * $settle}]
     figure standby_${name}_ua [expr {1e6 * $final}]
     if {$settle > $worst} { set worst $settle }
