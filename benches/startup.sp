@@ -24,16 +24,22 @@ btrim0_source trim0_sys 0 v=v(vdd)*trim0
 rtrim0_source trim0_sys trim0 1k
 rload vout vmid_sys 10k
 cload vout 0 50p
-xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss caplog
+
+* the core's drains come out through sense sources, so that the post can see the core biased
+xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sjin sjout sjout sjinn sjinp sjoutn sjoutp caplog_open
+vsense_inn sjin sjinn 0
+vsense_inp sjin sjinp 0
+vsense_outn sjout sjoutn 0
+vsense_outp sjout sjoutp 0
 
 .control
 set num_threads=1
-save v(vdd) i(vsupply) v(vout) v(xdut.xopen.en) v(xdut.xopen.ep)
+save v(vdd) i(vsupply) v(vout) v(xdut.en) v(xdut.ep) i(vsense_inn) i(vsense_inp) i(vsense_outn) i(vsense_outp)
 tran 0.2u 1.1m 0 0.2u uic
-write startup_slow.raw v(vdd) i(vsupply) v(vout) v(xdut.xopen.en) v(xdut.xopen.ep)
+write startup_slow.raw v(vdd) i(vsupply) v(vout) v(xdut.en) v(xdut.ep) i(vsense_inn) i(vsense_inp) i(vsense_outn) i(vsense_outp)
 alterparam ramp=10u
 reset
 tran 0.2u 1.01m 0 0.2u uic
-write startup_fast.raw v(vdd) i(vsupply) v(vout) v(xdut.xopen.en) v(xdut.xopen.ep)
+write startup_fast.raw v(vdd) i(vsupply) v(vout) v(xdut.en) v(xdut.ep) i(vsense_inn) i(vsense_inp) i(vsense_outn) i(vsense_outp)
 .endc
 .end

@@ -1,27 +1,21 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# Standby supply current of the whole VCA (uA) at each corner that a
-# configuration runs this bench at, from the power bench at the locked
-# corners and from this bench's own standby figure at the crossings. A VCA
-# whose bias generator never starts does not rest at leakage: its unbiased
-# amplifiers draw 82 uA at ss_cold and 360 uA at tt, inside the 65 to 105 uA
-# that the power bench gives over the locked corners. The final current must
-# therefore lie within 15% of the standby current of its own corner before
-# its settling counts; one that does not has not started within the run, and
-# its settling time is the whole run after the ramp. A corner missing here has
-# no band and fails.
-set standby {
-    tt                 {process tt vdd 1.8  temp 27  ua 83.2}
-    ss_cold            {process ss vdd 1.62 temp -40 ua 64.8}
-    ff_hot             {process ff vdd 1.98 temp 85  ua 104.8}
-    ss_cold_nominal_rc {process ss vdd 1.62 temp -40 ua 74.0}
-    ff_hot_low_vdd     {process ff vdd 1.62 temp 85  ua 98.2}
-    ss_cold_low_rc     {process ss vdd 1.62 temp -40 ua 87.2}
-    ss_cold_low_rc     {process ss vdd 1.98 temp -40 ua 95.7}
-    ff_hot_high_rc     {process ff vdd 1.62 temp 85  ua 73.2}
-    ff_hot_high_rc     {process ff vdd 1.98 temp 85  ua 78.3}
-}
-set tolerance 0.15
+# Standby bands of the whole VCA (uA), for every corner within the ranges
+# below. The power bench gives a supply current of 65 to 105 uA over the
+# locked corners, and every crossing of the ranges lies inside that; the
+# supply band runs from two thirds of the lowest to four thirds of the
+# highest. A VCA whose bias generator never
+# starts does not rest at leakage, though: its unbiased amplifiers draw 82 uA
+# at the cold crossings, inside the band. What tells a started VCA is its core,
+# so each core drain current must also lie between a third and three times
+# the 0.48 uA that the bias generator sets at tt, which covers its spread of
+# 0.44 to 0.54 uA over the locked corners. A final value outside either band
+# means the VCA has not started within the run, and its settling time is then
+# the whole run after the ramp. A corner outside the ranges has no band and
+# fails.
+set supply {low 43 high 140}
+set core {low 0.16 high 1.44}
+set ranges {process {tt ss ff} vdd {1.62 1.98} temp {-40 85}}
 
 foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
@@ -30,20 +24,14 @@ foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} {
     }
 }
 set corner $env(SIGNOFF_CORNER)
-set expected {}
-foreach {name design} $standby {
-    if {$name eq $corner && [dict get $design process] eq $env(SIGNOFF_PROCESS)
-        && abs([dict get $design vdd] - $env(SIGNOFF_VDD)) < 1e-6
-        && abs([dict get $design temp] - $env(SIGNOFF_TEMP)) < 1e-6} {
-        set expected [expr {1e-6 * [dict get $design ua]}]
-    }
-}
-if {$expected eq {}} {
-    puts stderr "startup: no standby current is known for corner $corner ($env(SIGNOFF_PROCESS), $env(SIGNOFF_VDD) V, $env(SIGNOFF_TEMP) C), so start-up cannot be judged there"
+lassign [dict get $ranges vdd] vdd_low vdd_high
+lassign [dict get $ranges temp] temp_low temp_high
+if {$env(SIGNOFF_PROCESS) ni [dict get $ranges process]
+    || $env(SIGNOFF_VDD) < $vdd_low - 1e-6 || $env(SIGNOFF_VDD) > $vdd_high + 1e-6
+    || $env(SIGNOFF_TEMP) < $temp_low - 1e-6 || $env(SIGNOFF_TEMP) > $temp_high + 1e-6} {
+    puts stderr "startup: corner $corner ($env(SIGNOFF_PROCESS), $env(SIGNOFF_VDD) V, $env(SIGNOFF_TEMP) C) lies outside the ranges that the standby bands cover"
     exit 1
 }
-set low [expr {$expected * (1.0 - $tolerance)}]
-set high [expr {$expected * (1.0 + $tolerance)}]
 
 set worst 0.0
 foreach {name ramp} {slow 100e-6 fast 10e-6} {
@@ -53,10 +41,26 @@ foreach {name ramp} {slow 100e-6 fast 10e-6} {
     foreach value [raw::vector $plot i(vsupply)] {
         lappend current [expr {-$value}]
     }
-    lassign [meas::startup $times $current 100e-6 0.05 $ramp $low $high] final settle reached
+    lassign [meas::startup $times $current 100e-6 0.05 $ramp \
+        [expr {1e-6 * [dict get $supply low]}] [expr {1e-6 * [dict get $supply high]}]] final settle reached
     if {!$reached} {
-        puts stderr [format "startup: supply current after the %s ramp at %s ends at %.4g uA, outside its standby band of %.4g to %.4g uA, so the VCA has not started" \
-            $name $corner [expr {1e6 * $final}] [expr {1e6 * $low}] [expr {1e6 * $high}]]
+        puts stderr [format "startup: supply current after the %s ramp at %s ends at %.4g uA, outside its standby band" $name $corner [expr {1e6 * $final}]]
+    }
+
+    foreach device {mn1 mp1 mn2 mp2} sense {inn inp outn outp} {
+        # the sensed drain currents ripple through zero from step to step, so
+        # the mean is taken before the sign is dropped
+        set standby [expr {1e6 * abs([meas::final $times [raw::vector $plot i(vsense_$sense)] 100e-6])}]
+        figure ${device}_${name}_ua $standby
+        if {$standby < [dict get $core low] || $standby > [dict get $core high]} {
+            puts stderr [format "startup: %s after the %s ramp at %s ends at %.4g uA, outside its standby band" $device $name $corner $standby]
+            set reached 0
+        }
+    }
+
+    if {!$reached} {
+        puts stderr "startup: the VCA has not started after the $name ramp at $corner, so its settling time is the whole run"
+        set settle [expr {[lindex $times end] - $ramp}]
     }
     figure settle_${name}_us [expr {1e6 * $settle}]
     figure standby_${name}_ua [expr {1e6 * $final}]
