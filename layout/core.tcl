@@ -576,7 +576,7 @@ proc draw_bias_gen {} {
 
     # resistor joins: serpentines, and pairs of interleaved chains of u-shaped 300 um units
     set serpentine {}
-    for {set i 0} {$i < 19} {incr i} {
+    for {set i 0} {$i < 31} {incr i} {
         lappend serpentine [list $i [expr {$i + 1}] [expr {$i % 2 ? "bot" : "top"}] metal1]
     }
     set pairs {}
@@ -596,7 +596,7 @@ proc draw_bias_gen {} {
         [list res XRT 150 14 [lrange $serpentine 0 12] {{VSS 0 bot} {TG 13 bot}}] \
         [list res XRL 150 8 [lrange $pairs 0 5] {{VMREF 0 bot} {DNR 5 bot} {VMREF 2 top} {DPR 7 top}}] \
         [list res XRXY 150 28 $pairs {{EN 0 bot} {SENX 5 bot} {VDD 25 bot} {VSS 2 top} {SENY 19 top} {EP 27 top}}] \
-        [list res XRCF 150 16 [lrange $serpentine 0 14] {{NFC 0 bot} {NF 15 bot}}] \
+        [list res XRCF 150 32 [lrange $serpentine 0 30] {{NFC 0 bot} {NF 31 bot}}] \
         [list res XRR1 71 2 {{0 1 top metal1}} {{VSS 0 bot} {NS 1 bot}}] \
         [list res XRN1 50 2 {{0 1 top metal1}} {{NB 0 bot} {NZ 1 bot}}] \
         [list res XRP1 50 2 {{0 1 top metal1}} {{PB 0 bot} {PZ 1 bot}}] \
