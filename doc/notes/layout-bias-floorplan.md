@@ -7,15 +7,15 @@ bias_gen is drawn by draw_bias_gen in layout/core.tcl from the kit's Magic gener
 | Row, bottom up | Contents |
 |---|---|
 | resistors and large capacitors | RD, RT, RLN with RLP, RX with RY, RCF, RR1, RN1, RP1, RQN, RQP, RE1, then CF, CP2, CE2 |
-| NMOS, L of 1 to 4 um | XMS1, XMS2, XMR1, XMR2, XMN1, XMN7, XMP7, XMP1, XME1, XMN2, XMN3, XMP2, XMP3, XME2, XME3, XMT2, XMT3 |
+| NMOS, L of 0.5 to 4 um, then the start-up timer's PMOS | XMS1, XMS2, XMR1, XMR2, XMN1, XMN7, XMP7, XMP1, XME1, XMN2, XMN3, XMP2, XMP3, XME2, XME3, XMT2, XMT3, XMS3, XMS7, XMS5, then XMS6 and XMS4 |
 | NMOS, L = 16 um | XMC1 (first 16 fingers), XMF8, XMF4 |
 | NMOS, L = 16 um | XMC1 (other 16 fingers) |
 | NMOS, L = 16 um | XMF3, XMF5 |
-| replicas and small capacitors | deep n-well with XMQN and XMV, XMQP, then CN1, CP1, CE1, CT1, CX1, CY1 |
+| replicas and small capacitors | deep n-well with XMQN and XMV, XMQP, then CN1, CP1, CS1, CE1, CT1, CX1, CY1 |
 | PMOS, L of 0.5 to 8 um | XMC2, XMC3, XMT4, XMF2, XMN4, XMN5, XMN6, XMP4, XMP5, XMP6, XME4, XME5, XMF6, XMF7, XMF9 |
 | PMOS, L = 4 um | XMF1, XMT1, XMO1, XMO2, XMR3, XMR4, XMO3, XMO4 |
 
-Each transistor keeps the schematic's W, L and nf, with the generator's w set to W/nf. XMC1 is split into two instances of 16 fingers each in rows of their own, because its 32 fingers of 16 um would make one row 530 um long. The NMOS devices of a row abut and share their guard rings at VSS, and the PMOS devices abut so that their n-wells merge at VDD.
+Each transistor keeps the schematic's W, L and nf, with the generator's w set to W/nf. XMC1 is split into two instances of 16 fingers each in rows of their own, because its 32 fingers of 16 um would make one row 530 um long. The NMOS devices of a row abut and share their guard rings at VSS, and the PMOS devices abut so that their n-wells merge at VDD. The start-up switch XMS3, its timer and inverter (XMS4 to XMS7) stand together at the right end of the second row, so that BYPASS stays on one short track in the channel above it and needs no spine; a spine beside NF put 36 fF between the two and turned the switch's release into a 5% step of the core current.
 
 ## Matching
 
