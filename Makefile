@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORES ?= 2
 TYPICAL := function gainlaw thd trim noise bandwidth headroom power loop_vtoi loop_tia loop_bias loop_ctrl startup feedthrough quiet
 
-.PHONY: all netlists layout test typical signoff crossings slope density oppoint clean
+.PHONY: all netlists layout test typical signoff cost crossings slope density oppoint clean
 
 all: netlists
 
@@ -49,6 +49,10 @@ typical: netlists
 
 signoff: netlists
 	signoff run signoff/caplog.toml
+
+# simulation time of each bench in the last whole run of both configurations
+cost:
+	tclsh scripts/doc/cost.tcl
 
 # each block's shortest bench at the crossings of the ranges; only the spec check
 # runs, because this configuration includes no locked limits for the lock check.

@@ -56,5 +56,8 @@ echo "gain_1k_db = $&gain"
 
 ac dec 20 10 100k
 write bandwidth.raw v(vin) v(vout)
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

@@ -24,5 +24,8 @@ alterparam vcontrol=0.5
 reset
 tran 2u 6m 0 2u
 write function_high.raw v(vin) v(vout)
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

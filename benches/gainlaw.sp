@@ -79,5 +79,8 @@ foreach side -5 5
     write gainlaw_tc.raw v(vin) v(vout) control_value
   end
 end
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

@@ -71,5 +71,8 @@ foreach name minus20 plus20
   echo "current_outp_{$name}_na = $&current_outp"
   setplot next
 end
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

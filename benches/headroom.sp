@@ -16,5 +16,8 @@ foreach swing 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7
   tran 1u 5m 0 1u
   write headroom.raw v(vin) v(vout) v(xdut.xopen.ep) v(vdd)
 end
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

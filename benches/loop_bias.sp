@@ -53,5 +53,8 @@ foreach control -0.75 -0.5 0.5 0.75
   write loop_bias_p.raw v(xdut.xopen.gpb) v(xdut.xopen.xbias.gprep) i(vinject_p)
   alterparam pi=0
 end
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

@@ -40,5 +40,8 @@ foreach control -0.75 0 0.75
     alterparam {$loop}i=0
   end
 end
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

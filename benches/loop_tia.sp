@@ -47,5 +47,8 @@ foreach control 0 0.5
     echo "case control $control side $side offset $offset"
   end
 end
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

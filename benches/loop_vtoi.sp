@@ -48,5 +48,8 @@ foreach control -0.75 -0.5 0 0.5 0.75
     echo "case control $control side $side offset $offset"
   end
 end
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

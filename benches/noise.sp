@@ -98,5 +98,8 @@ write noise_nfet.raw
 noise v(p_sense) vamp_in dec 20 1 100k 1
 setplot previous
 write noise_pfet.raw
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

@@ -70,5 +70,8 @@ foreach case 1 2 3 4 5 6 7
   echo "rd_drop_v_$case = $&rd_drop"
   echo "oa2_out_v_$case = $&oa2"
 end
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

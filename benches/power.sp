@@ -14,5 +14,8 @@ let idle_uw = -1e6*supply_current*v(vdd)[0]
 let idle_ua = -1e6*supply_current
 echo "idle_uw = $&idle_uw"
 echo "idle_ua = $&idle_ua"
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

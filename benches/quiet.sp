@@ -30,5 +30,8 @@ foreach node gnb gpb gn2 gp1
 end
 let ringing_mv = 1000*ringing
 echo "ringing_mv = $&ringing_mv"
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

@@ -72,5 +72,8 @@ alterparam vin_peak=0.6
 reset
 tran 1u 6m 0 1u
 write thd_minus20.raw v(vin) v(vout)
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end
