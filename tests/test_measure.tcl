@@ -160,3 +160,91 @@ case middlebrook_voltage_alone_differs {
     set tv [meas::cadd [meas::cmul $loop [meas::cadd {1.0 0.0} $ratio]] $ratio]
     if {abs([lindex $tv 0] - 10.0) < 1.0} { error "the voltage ratio alone should be off by half" }
 }
+
+# the search run against a made-up even part of each code
+proc trim_run {even} {
+    set known [dict create]
+    set rounds 0
+    while {1} {
+        lassign [meas::trim_search $known] state codes
+        if {$state eq "done"} {
+            return [list $codes [dict size $known] $rounds]
+        }
+        incr rounds
+        if {$rounds > 16} { error "the search does not end" }
+        foreach code $codes {
+            if {[dict exists $known $code]} { error "code $code asked twice" }
+            dict set known $code [apply $even $code]
+        }
+    }
+}
+
+# every code tried, the smallest magnitude with mid-code first on a tie
+proc trim_everywhere {even} {
+    set best {}
+    foreach code {8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15} {
+        set magnitude [expr {abs([apply $even $code])}]
+        if {$best eq {} || $magnitude < [lindex $best 1]} {
+            set best [list $code $magnitude]
+        }
+    }
+    return [lindex $best 0]
+}
+
+# signed trim step of a code: magnitude in TRIM[2:0], TRIM3 set for plus
+proc trim_signed {code} {
+    expr {($code & 8) ? ($code & 7) : -($code & 7)}
+}
+
+case trim_search_rising_crossing {
+    set even {{code} {expr {-0.61 + 0.27 * [trim_signed $code]}}}
+    lassign [trim_run $even] code tried
+    if {$code != 10 || $code != [trim_everywhere $even]} { error "picked $code" }
+    if {$tried > 6} { error "$tried codes tried" }
+}
+
+case trim_search_falling_crossing {
+    set even {{code} {expr {-0.9 - 0.31 * [trim_signed $code]}}}
+    lassign [trim_run $even] code tried
+    if {$code != 3 || $code != [trim_everywhere $even]} { error "picked $code" }
+    if {$tried > 6} { error "$tried codes tried" }
+}
+
+case trim_search_beyond_range {
+    foreach {even expected} {
+        {{code} {expr {2.0 + 0.1 * [trim_signed $code]}}} 7
+        {{code} {expr {-2.0 + 0.1 * [trim_signed $code]}}} 15
+    } {
+        lassign [trim_run $even] code tried
+        if {$code != $expected} { error "picked $code, expected $expected" }
+        if {$tried != 3} { error "$tried codes tried" }
+    }
+}
+
+case trim_search_tie_keeps_mid_code {
+    set even {{code} {expr {0.25 * [trim_signed $code]}}}
+    lassign [trim_run $even] code
+    if {$code != 8} { error "picked $code" }
+}
+
+case trim_search_uneven_steps {
+    # a large step at the carry from 3 to 4, still monotonic
+    set even {{code} {
+        set step [trim_signed $code]
+        expr {-0.95 + 0.2 * $step + (abs($step) >= 4 ? 0.3 * ($step > 0 ? 1 : -1) : 0.0)}
+    }}
+    lassign [trim_run $even] code
+    if {$code != [trim_everywhere $even]} { error "picked $code, not [trim_everywhere $even]" }
+}
+
+case trim_search_not_monotonic_tries_all {
+    set even {{code} {expr {[dict get {8 0.4 0 0.41 1 0.2 2 -0.05 3 0.3 4 0.6 5 0.8 6 1.0 7 1.2 9 0.5 10 0.02 11 0.7 12 0.9 13 1.1 14 1.3 15 1.5} $code]}}}
+    lassign [trim_run $even] code tried
+    if {$code != 10} { error "picked $code" }
+    if {$tried != 16} { error "$tried codes tried" }
+}
+
+case trim_search_bad_value_fails {
+    fails {meas::trim_search {8 0.1 7 nan 15 0.3}} "meas: not a number*"
+    fails {meas::trim_search {8 0.1 7 0.2x 15 0.3}} "meas: not a number*"
+}

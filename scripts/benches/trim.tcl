@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root scripts lib]
 package require caplog::raw
 package require caplog::measure
+package require caplog::cost
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -19,8 +20,6 @@ set channel [open .spiceinit w]
 puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\noptran 0 0 0 1u 1m 0"
 close $channel
 
-# mid-code first, so that a tie keeps no correction
-set codes {8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15}
 set step 0.25
 
 proc write_deck {name control} {
@@ -35,7 +34,7 @@ proc write_deck {name control} {
     puts $channel "xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss caplog"
     puts $channel ".control\nset num_threads=1\nset appendwrite\nsave v(vin) v(vout)"
     puts $channel $control
-    puts $channel ".endc\n.end"
+    puts $channel "rusage totalcputime\n.endc\n.end"
     close $channel
 }
 
@@ -79,25 +78,38 @@ proc symmetry {plots} {
     return $result
 }
 
-set control {}
-foreach code $codes {
-    lappend control [code_lines $code] [symmetry_lines trim_search.raw]
+# the search brackets the code whose even part is nearest zero, a round of
+# codes to each simulation; every code is tried at most once
+set known [dict create]
+set searches {}
+while {1} {
+    lassign [meas::trim_search $known] state codes
+    if {$state eq "done"} {
+        set chosen $codes
+        break
+    }
+    set name trim_search_[expr {[llength $searches] + 1}]
+    lappend searches $name
+    if {[llength $searches] > 16} {
+        puts stderr "the trim search did not end"
+        exit 1
+    }
+    set control {}
+    foreach code $codes {
+        lappend control [code_lines $code] [symmetry_lines $name.raw]
+    }
+    file delete -force $name.raw
+    write_deck $name [join $control "\n"]
+    simulate $name
+    set plots [raw::read $name.raw]
+    if {[llength $plots] != 3 * [llength $codes]} {
+        puts stderr "expected [expr {3 * [llength $codes]}] operating points in $name, found [llength $plots]"
+        exit 1
+    }
+    foreach code $codes error [symmetry $plots] {
+        dict set known $code $error
+    }
 }
-file delete -force trim_search.raw
-write_deck trim_search [join $control "\n"]
-simulate trim_search
-set plots [raw::read trim_search.raw]
-if {[llength $plots] != 3 * [llength $codes]} {
-    puts stderr "expected [expr {3 * [llength $codes]}] operating points, found [llength $plots]"
-    exit 1
-}
-set errors [symmetry $plots]
-set magnitudes {}
-foreach error $errors {
-    lappend magnitudes [expr {abs($error)}]
-}
-lassign [meas::worst min $magnitudes] smallest index
-set chosen [lindex $codes $index]
 
 # THD at the chosen code and at mid-code, in one run; its first operating
 # points repeat the search at the chosen code, to show that the mismatch
@@ -109,8 +121,9 @@ file delete -force trim_check.raw trim_tone_chosen.raw trim_tone_mid.raw
 write_deck trim_thd [join $control "\n"]
 simulate trim_thd
 set check [lindex [symmetry [raw::read trim_check.raw]] 0]
-if {abs($check - [lindex $errors $index]) > 1e-6 + 1e-3 * abs($check)} {
-    puts stderr "the second run does not repeat the search: $check against [lindex $errors $index]"
+set searched [dict get $known $chosen]
+if {abs($check - $searched) > 1e-6 + 1e-3 * abs($check)} {
+    puts stderr "the second run does not repeat the search: $check against $searched"
     exit 1
 }
 
@@ -120,10 +133,18 @@ foreach file {trim_tone_chosen.raw trim_tone_mid.raw} {
     lappend results [meas::thd [raw::vector $plot time] [raw::vector $plot v(vout)] 1e3 4 10]
 }
 puts [format "trim_code = %d" $chosen]
-puts [format "symmetry_mid_mv = %.6g" [expr {1e3 * [lindex $errors 0]}]]
-puts [format "symmetry_trimmed_mv = %.6g" [expr {1e3 * [lindex $errors $index]}]]
+puts [format "symmetry_mid_mv = %.6g" [expr {1e3 * [dict get $known 8]}]]
+puts [format "symmetry_trimmed_mv = %.6g" [expr {1e3 * $searched}]]
 foreach code {7 15} {
-    puts [format "symmetry_code%d_mv = %.6g" $code [expr {1e3 * [lindex $errors [lsearch -exact $codes $code]]}]]
+    puts [format "symmetry_code%d_mv = %.6g" $code [expr {1e3 * [dict get $known $code]}]]
 }
+puts [format "trim_codes_tried = %d" [dict size $known]]
 puts [format "thd_trimmed_pct = %.6g" [lindex $results 0]]
 puts [format "thd_untrimmed_pct = %.6g" [lindex $results 1]]
+
+# time of every simulation, read by scripts/doc/cost.tcl
+set seconds 0.0
+foreach name [concat $searches trim_thd] {
+    set seconds [expr {$seconds + [cost::seconds $name.log]}]
+}
+puts [format "Total elapsed time (seconds) = %.3f" $seconds]

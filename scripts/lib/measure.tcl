@@ -362,4 +362,103 @@ proc ::meas::middlebrook {voltage_ratio current_ratio} {
     return [cdiv $numerator $denominator]
 }
 
+# symmetry-trim search over the 4-bit sign-magnitude code, TRIM3 the sign.
+# Along the line -7 .. -1, -0, +0, +1 .. +7 (codes 7 .. 0, 8 .. 15) the even
+# part of the transfer is taken as monotonic, so the search brackets its
+# zero crossing from mid-code and both ends instead of trying every code.
+# known is a dict of code -> even part; the answer is {next CODES} or {done CODE}.
+# A set of known values that is not monotonic sends the search to every code.
+proc ::meas::trim_search {known} {
+    set order {8 0 1 2 3 4 5 6 7 9 10 11 12 13 14 15}
+    set missing {}
+    foreach code {8 7 15} {
+        if {![dict exists $known $code]} {
+            lappend missing $code
+        }
+    }
+    if {$missing ne {}} {
+        return [list next $missing]
+    }
+
+    set line {}
+    dict for {code value} $known {
+        Require {[string is double -strict $value] && ![string match -nocase *nan* $value]} "not a number: '$value'"
+        lappend line [list [TrimPlace $code] $code $value]
+    }
+    set line [lsort -integer -index 0 $line]
+
+    set rising 0
+    set falling 0
+    for {set index 1} {$index < [llength $line]} {incr index} {
+        set step [expr {[lindex $line $index 2] - [lindex $line [expr {$index - 1}] 2]}]
+        if {$step > 0} { set rising 1 }
+        if {$step < 0} { set falling 1 }
+    }
+    set unknown {}
+    foreach code $order {
+        if {![dict exists $known $code]} {
+            lappend unknown $code
+        }
+    }
+    if {$rising && $falling && $unknown ne {}} {
+        return [list next $unknown]
+    }
+
+    # bracket of the zero crossing between neighbours on the line
+    set bracket {}
+    for {set index 1} {$index < [llength $line]} {incr index} {
+        lassign [lindex $line [expr {$index - 1}]] low_place low_code low_value
+        lassign [lindex $line $index] high_place high_code high_value
+        if {$low_value * $high_value <= 0} {
+            set bracket [list $low_place $low_value $high_place $high_value]
+            break
+        }
+    }
+    if {$bracket ne {} && !($rising && $falling)} {
+        lassign $bracket low_place low_value high_place high_value
+        if {$high_place - $low_place > 1} {
+            set place [expr {$low_place + ($high_place - $low_place) * $low_value / ($low_value - $high_value)}]
+            set below [expr {max($low_place + 1, min($high_place - 1, int(floor($place))))}]
+            set above [expr {max($low_place + 1, min($high_place - 1, int(ceil($place))))}]
+            set next {}
+            foreach candidate [lsort -unique -integer [list $below $above]] {
+                set code [TrimCode $candidate]
+                if {![dict exists $known $code]} {
+                    lappend next $code
+                }
+            }
+            if {$next ne {}} {
+                return [list next $next]
+            }
+        }
+    }
+
+    # smallest magnitude of those known, mid-code first on a tie
+    set best {}
+    foreach code $order {
+        if {[dict exists $known $code]} {
+            set magnitude [expr {abs([dict get $known $code])}]
+            if {$best eq {} || $magnitude < [lindex $best 1]} {
+                set best [list $code $magnitude]
+            }
+        }
+    }
+    return [list done [lindex $best 0]]
+}
+
+proc ::meas::TrimPlace {code} {
+    Require {[string is integer -strict $code] && $code >= 0 && $code <= 15} "bad trim code '$code'"
+    if {$code & 8} {
+        return [expr {8 + ($code & 7)}]
+    }
+    return [expr {7 - $code}]
+}
+
+proc ::meas::TrimCode {place} {
+    if {$place >= 8} {
+        return $place
+    }
+    return [expr {7 - $place}]
+}
+
 package provide caplog::measure 1.0
