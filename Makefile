@@ -43,9 +43,12 @@ build/layout/%.spice: build/layout/%.gds scripts/layout/extract.tcl scripts/layo
 test:
 	tclsh tests/run.tcl
 
-# every bench of the whole VCA at the typical corner, one after the other
-typical: netlists
-	@for bench in $(TYPICAL); do signoff sim signoff/caplog.toml $$bench --corner tt || exit 1; done
+# every bench of the whole VCA at the typical corner, spread over the machine's
+# cores by one call of signoff, which fails when any bench fails
+JOBS ?= $(shell nproc)
+
+typical: netlists layout
+	signoff sim -j $(JOBS) signoff/caplog.toml $(TYPICAL) --corner tt
 
 signoff: netlists
 	signoff run signoff/caplog.toml
