@@ -28,20 +28,21 @@ case cost_sums {
         trim tt 22.5 2
         {fault swapped_n_gates (function)} tt 30 1
         {fault swapped_n_gates (function)} ss_cold 40 1
+        {headroom at vdd=1.62} ss_cold 60 1
     } {
         lassign [cost_entry $sums $row $corner] got count
         near $got $seconds 1e-9 "$row at $corner"
         near $count $runs 0 "runs of $row at $corner"
     }
-    if {[llength $sums] != 6} { error "[llength $sums] entries: $sums" }
+    if {[llength $sums] != 7} { error "[llength $sums] entries: $sums" }
 }
 
 case cost_table_totals {
     lassign [cost::table [cost::collect [file join $cases cost_run]]] text total
-    near $total 543.25 1e-9 "total"
+    near $total 603.25 1e-9 "total"
     if {[cost::corners [cost::collect [file join $cases cost_run]]] ne {tt ss_cold ff_hot}} { error "corner order" }
     if {![string match "*   * - trim, 2 samples\n     - 22\n     -\n     -\n     - 22\n*" $text]} { error "trim row in\n$text" }
-    if {![string match "*   * - Total\n     - 153\n     - 240\n     - 150\n     - 543\n" $text]} { error "total row in\n$text" }
+    if {![string match "*   * - Total\n     - 153\n     - 300\n     - 150\n     - 603\n" $text]} { error "total row in\n$text" }
 }
 
 case cost_verdict {

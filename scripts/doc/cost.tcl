@@ -29,8 +29,13 @@ append text "Every simulation runs on one thread, so its elapsed time is its CPU
 
 set overall 0.0
 foreach folder $folders {
-    set sums [cost::collect $folder]
-    set verdict [cost::verdict $folder]
+    if {[catch {
+        set sums [cost::collect $folder]
+        set verdict [cost::verdict $folder]
+    } message]} {
+        puts stderr "$output not written: $message"
+        exit 1
+    }
     lassign [cost::table $sums] table total
     if {$verdict eq ""} {
         set title "[file tail $folder] (signoff sim, no verdict)"

@@ -30,7 +30,8 @@ proc ::cost::seconds {log} {
 }
 
 # the log of every simulation below a spec folder, as {bench corner seconds};
-# signoff runs each bench in BENCH/CORNER and each mismatch sample in
+# signoff runs each bench in BENCH/CORNER, a row's other supply or
+# temperature in BENCH/CORNER_vdd_1.62 and each mismatch sample in
 # BENCH/CORNER_sample_N, and keeps a deck's output in run.log and a
 # command's in command.log
 proc ::cost::Logs {spec} {
@@ -38,11 +39,15 @@ proc ::cost::Logs {spec} {
     foreach bench [lsort [glob -nocomplain -types d -directory $spec *]] {
         foreach run [lsort [glob -nocomplain -types d -directory $bench *]] {
             set corner [regsub {_sample_\d+$} [file tail $run] ""]
+            set row [file tail $bench]
+            if {[regexp {^(.+?)_((?:vdd|temp)_.+)$} $corner -> corner condition]} {
+                append row " at [regsub {_} $condition =]"
+            }
             set log [file join $run run.log]
             if {![file exists $log] && [file exists [file join $run command.log]]} {
                 set log [file join $run command.log]
             }
-            lappend records [list [file tail $bench] $corner [seconds $log]]
+            lappend records [list $row $corner [seconds $log]]
         }
     }
     return $records
