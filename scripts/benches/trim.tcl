@@ -78,8 +78,8 @@ proc symmetry {plots} {
     return $result
 }
 
-# the search brackets the code whose even part is nearest zero, a round of
-# codes to each simulation; every code is tried at most once
+# each round of the search simulates the codes it asks for, and no code is
+# tried twice
 set known [dict create]
 set searches {}
 while {1} {

@@ -29,11 +29,11 @@ proc ::cost::seconds {log} {
     return $found
 }
 
-# the log of every simulation below a spec folder, as {bench corner seconds};
+# the log of every simulation below a spec folder, as {bench corner seconds}.
 # signoff runs each bench in BENCH/CORNER, a row's other supply or
 # temperature in BENCH/CORNER_vdd_1.62 and each mismatch sample in
 # BENCH/CORNER_sample_N, and keeps a deck's output in run.log and a
-# command's in command.log
+# command's in command.log.
 proc ::cost::Logs {spec} {
     set records {}
     foreach bench [lsort [glob -nocomplain -types d -directory $spec *]] {
@@ -99,7 +99,7 @@ proc ::cost::Sum {records} {
     return $result
 }
 
-# the verdict of a run folder's report; signoff sim writes no report
+# the verdict of a run folder's report, empty for signoff sim, which writes none
 proc ::cost::verdict {folder} {
     if {![file exists [file join $folder report.json]]} {
         return ""
