@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORES ?= 2
 TYPICAL := function gainlaw thd trim noise bandwidth headroom power loop_vtoi loop_tia loop_bias loop_ctrl startup feedthrough quiet
 
-.PHONY: all netlists layout test typical signoff crossings slope density oppoint clean
+.PHONY: all netlists layout test typical signoff cost crossings slope density oppoint clean
 
 all: netlists
 
@@ -43,12 +43,19 @@ build/layout/%.spice: build/layout/%.gds scripts/layout/extract.tcl scripts/layo
 test:
 	tclsh tests/run.tcl
 
-# every bench of the whole VCA at the typical corner, one after the other
-typical: netlists
-	@for bench in $(TYPICAL); do signoff sim signoff/caplog.toml $$bench --corner tt || exit 1; done
+# every bench of the whole VCA at the typical corner, spread over the machine's
+# cores by one call of signoff, which fails when any bench fails
+JOBS ?= $(shell nproc)
+
+typical: netlists layout
+	signoff sim -j $(JOBS) signoff/caplog.toml $(TYPICAL) --corner tt
 
 signoff: netlists
 	signoff run signoff/caplog.toml
+
+# simulation time of each bench in the last whole run of both configurations
+cost:
+	tclsh scripts/doc/cost.tcl
 
 # each block's shortest bench at the crossings of the ranges; only the spec check
 # runs, because this configuration includes no locked limits for the lock check.
