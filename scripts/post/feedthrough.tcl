@@ -1,5 +1,11 @@
 source [file join [file dirname [info script]] common.tcl]
 
+# the step ends at the control that gives +20 dB at this corner
+set gain [logged gain_plus20_db]
+if {abs($gain - 20.0) > 0.3} {
+    error "the control found for +20 dB gives $gain dB"
+}
+
 set step_time 1e-3
 set reference_time [expr {$step_time - 10e-6}]
 
