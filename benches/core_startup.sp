@@ -44,5 +44,8 @@ alterparam ramp=10u
 reset
 tran 0.2u 1.01m 0 0.2u uic
 write core_startup_fast.raw v(vdd) i(vsense_inn) i(vsense_inp) i(vsense_outn) i(vsense_outp) v(en) v(ep) v(gnb) v(gpb)
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

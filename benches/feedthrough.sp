@@ -55,5 +55,8 @@ alterparam control_step=$control_down
 reset
 tran 1u 3m 0 1u
 write feedthrough_down.raw v(vout) v(vc) v(xdut.gn2) v(xdut.gp1) v(xdut.gnb) v(xdut.gpb) i(vsense_inn) i(vsense_inp) i(vsense_outn) i(vsense_outp)
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end

@@ -41,5 +41,8 @@ alterparam ramp=10u
 reset
 tran 0.2u 1.01m 0 0.2u uic
 write startup_fast.raw v(vdd) i(vsupply) v(vout) v(xdut.en) v(xdut.ep) i(vsense_inn) i(vsense_inp) i(vsense_outn) i(vsense_outp)
+
+* elapsed time, read by scripts/doc/cost.tcl
+rusage totalcputime
 .endc
 .end
