@@ -1,0 +1,3 @@
+* bias_gen's schematic draws no wells, so the junctions beside it carry their
+* capacitance; the extracted netlist sets this to 0 (scripts/layout/fold.tcl)
+.param bias_gen_well_capacitance=1
