@@ -8,6 +8,9 @@ XOA1 VMID SENSE OA1OUT CP CN IB VDD VSS ota_ab
 
 * 10 kOhm drive resistor, both halves of the core return through it to OA1
 XRD OA1OUT EN VSS sky130_fd_pr__res_high_po W=1 L=29.6 mult=1 m=1
+* 4.1 pF across R_D leads EN ahead of OA1's output by 11 to 14 deg at the
+* low-end crossover (1.3 to 2 MHz); its zero near 4 MHz leaves the audio band alone
+XCD OA1OUT EN sky130_fd_pr__cap_mim_m3_1 W=45 L=45 mult=1 m=1
 
 * miller networks, one per output gate
 * 25.6 pF each holds the low-end crossover near 1.3 MHz against the loop gain
