@@ -33,7 +33,7 @@ Extraction
 
 ``make layout`` also extracts both cells with Magic (``scripts/layout/extract.tcl``), capacitance only, from the flattened cell, and folds the fingers of every transistor back into instances of at most 1000 um (``scripts/layout/fold.tcl``). Magic writes one device per finger, and the whole VCA then ran four times slower (the thd bench at tt took 479 s instead of 115 s on the schematic split finger by finger), which the CI time cannot carry. The folded netlists are the ``extracted`` views of both configurations, and ``signoff`` checks that each matches its schematic and holds Magic's capacitance.
 
-Magic extracts no junction diodes. The well junctions on port nets (the core's EN p-well, its deep n-well and its EP n-well, XMV's p-well at EN and the bias generator's deep n-well) are in ``spice/wells.spice``, instanced beside the cells in caplog_open and in the core's start-up bench. The junctions of XMQN's p-well at ENREF (167 um2) and XMQP's n-well at EPREF (212 um2) are on inner nets of bias_gen and are left out, because they carry picoamperes and tens of femtofarads. Magic does extract the wells' area capacitance as wiring, so that part is counted twice on the extracted cells, about 0.24 pF at EN and 0.35 pF at EP in the core.
+Magic extracts no junction diodes. The well junctions on port nets (the core's EN p-well, its deep n-well and its EP n-well, XMV's p-well at EN and the bias generator's deep n-well) are in ``spice/wells.spice``, instanced beside the cells in caplog_open and in the core's start-up bench. The junctions of XMQN's p-well at ENREF (167 um2) and XMQP's n-well at EPREF (212 um2) are on inner nets of bias_gen and are left out, because they carry picoamperes and tens of femtofarads. Magic does extract the wells' area capacitance as wiring (120 aF/um2, from its technology file), so beside an extracted cell the junctions keep their leakage and lose their capacitance. Each view of a drawn cell sets the scale of its junctions' cj and cjsw: the schematic view carries ``spice/gain_core_wells.spice`` (or ``spice/bias_gen_wells.spice``), which sets ``gain_core_well_capacitance`` to 1, and ``scripts/layout/fold.tcl`` writes the same parameter at 0 into the extracted netlist. signoff keeps a file's ``.param`` cards with the cell's view, so the value always follows the view that is simulated, and a deck that instances the wells without the cell fails on the undefined parameter. The design note *Well junctions beside the extracted cells* gives the capacitance of both views.
 
 Wiring capacitance from the folded extraction of ``make layout`` at the commit of the sign-off run below, each net's capacitance to every other node summed:
 
@@ -73,7 +73,7 @@ Wiring capacitance from the folded extraction of ``make layout`` at the commit o
      -
      - EP 74.5
 
-Each drain pin stays under the 50 fF that the plan gave a summing junction, but SJIN and SJOUT, where two pins are joined, carry 66.4 fF of core wiring. The schematic had estimated 15 fF a pin. The extraction cost OA1's loop about 6 degrees of phase margin, most of it through the wiring of the bias generator's element loop. The locked corners keep 2.8 degrees or more, and the crossing ss_cold_low_rc falls under the limit (design note *OA1's loop margin on the extracted core*, ``doc/crossings.rst``). The loop margins on the extracted core are in the README's results table.
+Each drain pin stays under the 50 fF that the plan gave a summing junction, but SJIN and SJOUT, where two pins are joined, carry 66.4 fF of core wiring. The schematic had estimated 15 fF a pin. The extraction cost OA1's loop about 6 degrees of phase margin, most of it through the wiring of the bias generator's element loop. A 4.1 pF lead capacitor across R_D in vtoi returns it, and pm_vtoi is 52.3 deg or more at the crossing ss_cold_low_rc at both supplies (design note *OA1's loop margin on the extracted core*). The loop margins on the extracted core are in the README's results table.
 
 Sign-off of the drawn core
 --------------------------

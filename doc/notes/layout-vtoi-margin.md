@@ -37,4 +37,39 @@ OA1's Miller capacitors were raised from 113 to 123 um a side (25.6 to 30.3 pF),
 
 The whole sign-off run at that circuit (`signoff run -j 7 signoff/caplog.toml` at commit 71914bb) then missed noise_budget at ss_cold with 1.52 dB against 1.5 dB (1.39 dB with 25.6 pF). The output noise rose from 29.8 to 30.3 uVrms, and the bias generator's share from about 7.6 to 9.4 uVrms, because OA1's loop, which holds the noise of EN and EP out of the summing junction, has less gain left at the top of the audio band. The change was taken back, so the locked rows stay met and the crossing ss_cold_low_rc keeps its miss of pm_vtoi, listed in signoff/pending.
 
-A fix has to give OA1's loop its phase without lowering its gain in the audio band, for example less wiring capacitance on the bias generator's element loop and its replicas, whose nodes each cost about a degree above, or a faster element loop.
+A fix has to give OA1's loop its phase without lowering its gain in the audio band.
+
+## Wells counted once
+
+With the well junctions beside the extracted cells reduced to their leakage (design note *Well junctions beside the extracted cells*), pm_vtoi at ss_cold_low_rc rose from 43.6 to 44.7 deg at 1.62 V (`signoff sim` at commit 38cefbe), and was 42.6 deg at 1.98 V, where the low-end crossover is higher (1.91 against 1.65 MHz). At tt it rose from 49.0 to 49.8 deg. Both supplies still missed the row.
+
+## Fix
+
+A capacitor C_D across R_D (XCD in `spice/vtoi.spice`, a 45 um square cap_mim_m3_1 of 4.1 pF) forms a lead network with R_D and the impedance at EN. Its zero is near 4 MHz, about twice the low-end crossover, and below 100 kHz it leaves the transfer from OA1's output to EN as it was, so the loop's gain in the audio band and with it the noise and the +20 dB response are unchanged. Probed at ss_cold_low_rc, 1.98 V, control -0.75 V, EN follows OA1's output at 0.39 of its swing with up to 3 deg of lag at 2 MHz without C_D, and at 0.43 with 11 to 14 deg of lead with it. The crossover moves only from 1.91 to 1.97 MHz. C_D sits at the SPICE level and adds no drawn device.
+
+The size was chosen from runs of the deck of `signoff sim crossings/caplog_crossings.toml loop_vtoi --corner ss_cold_low_rc --at vdd=1.98` (extracted core, wells counted once), with its control sweep cut to -0.75 V and the capacitor added, run again with ngspice in a copy of the run folder and read by scripts/post/loop.tcl. The gain margin is read from the same loop ratio where its phase reaches -180 deg.
+
+| C_D (side, typical value) | Worst phase margin at -0.75 V | Crossover | Worst gain margin |
+|---|---|---|---|
+| none | 42.6 deg | 1.91 MHz | 10.5 dB |
+| 22 um, 1.0 pF | 45.4 deg | 1.91 MHz | 12.4 dB |
+| 31 um, 1.9 pF | 47.9 deg | 1.92 MHz | 14.7 dB |
+| 45 um, 4.1 pF | 52.3 deg | 1.97 MHz | 17.6 dB |
+| 63 um, 8.0 pF | 56.3 deg | 2.14 MHz | 17.2 dB |
+
+4.1 pF keeps more than 7 deg over the row at the crossing while the crossover barely moves. A larger C_D buys phase margin, but the crossover begins to rise and the gain margin no longer grows. With the full junction cards put back beside the extracted cells on top of Magic's well capacitance, which bounds the 0.3 pF that Magic's flat well value leaves out at EN, the same cut run gave 51.2 deg at 1.98 V and 51.8 deg at 1.62 V.
+
+## Results
+
+Runs of `signoff sim` on the extracted core at commit cd9b9a4, with C_D of 4.1 pF and the wells counted once. The three corners come from `signoff sim -j 2 signoff/caplog.toml loop_vtoi loop_tia loop_bias noise bandwidth --corner tt,ss_cold,ff_hot`, and the crossing from `signoff sim crossings/caplog_crossings.toml loop_vtoi loop_tia --corner ss_cold_low_rc`, with and without `--at vdd=1.98`.
+
+| Row | tt | ss_cold | ff_hot | ss_cold_low_rc, 1.62 V | ss_cold_low_rc, 1.98 V |
+|---|---|---|---|---|---|
+| pm_vtoi | 58.1 deg | 61.8 deg | 55.4 deg | 53.1 deg | 52.3 deg |
+| pm_tia | 55.5 deg | 59.5 deg | 51.3 deg | 50.0 deg | 50.0 deg |
+| pm_bias | 56.5 deg | 59.2 deg | 55.8 deg | not run | not run |
+| noise | 29.40 uVrms | 29.79 uVrms | 28.34 uVrms | not run | not run |
+| noise_budget | 1.32 dB | 1.38 dB | 1.05 dB | not run | not run |
+| bandwidth | 0.31 dB | 0.54 dB | 0.20 dB | not run | not run |
+
+The worst vtoi case at the crossing is still control -0.75 V at the negative input peak. pm_tia at the crossing keeps 5 deg over the row with the drawn summing junction (66 fF on SJOUT). pm_bias is set by the P replica loop at every corner, and the element loop (case e) keeps 63.6 deg or more. The full crossings run (`make crossings`) has not been made on this circuit.
