@@ -1,7 +1,7 @@
 Layout of the core
 ==================
 
-The gain core and its standby bias generator are the two drawn cells of Caplog. ``layout/core.tcl`` draws both with the kit's Magic device generators, placed on a grid and wired by explicit paths, and ``make layout`` writes ``build/layout/gain_core.gds`` and ``build/layout/bias_gen.gds``. The other leaf cells (ota_ab, ctrl_port, trim_dac) are simulated from their schematics.
+The gain core and its standby bias generator are the two drawn cells of Caplog. ``layout/core.tcl`` draws both with the kit's Magic device generators, placed on a grid and wired by explicit paths, and ``make layout`` writes ``build/layout/gain_core.gds`` and ``build/layout/bias_gen.gds``, and the script prints each cell's bounding box in ``build/layout/core.log``, which the sizes below repeat. The other leaf cells (ota_ab, ctrl_port, trim_dac) are simulated from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -10,11 +10,11 @@ The gain core and its standby bias generator are the two drawn cells of Caplog. 
      - Size
      - Contents
    * - gain_core
-     - 116.2 by 57.4 um (6669 um2)
+     - 115.97 by 57.13 um (6626 um2)
      - MN1, MN2 and MP1, MP2 as two units each, eight dummy fingers
    * - bias_gen
-     - 359.6 by 334.7 um (drawn area 118686 um2)
-     - 48 transistors, the resistor arrays and 43 MIM units
+     - 428.55 by 338.68 um (145140 um2)
+     - 53 transistors, the resistor arrays and 48 MIM units
 
 Gain core
 ---------

@@ -807,7 +807,7 @@ proc draw_bias_gen {} {
             }
         }
     }
-    puts "bias_gen: [format %.2f $width] x [format %.2f $y] um, spines [llength $spines]"
+    puts "bias_gen: [llength $spines] spines"
 }
 
 # both cells, each into its own file
@@ -816,6 +816,10 @@ foreach cell {gain_core bias_gen} {
     load $cell -silent
     draw_$cell
     select top cell
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {($x2 - $x1) / 200.0}]
+    set height [expr {($y2 - $y1) / 200.0}]
+    puts [format "%s: %.2f x %.2f um, %.0f um2" $cell $width $height [expr {$width * $height}]]
     gds write [file join $out $cell.gds]
 }
 quit -noprompt

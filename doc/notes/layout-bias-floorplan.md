@@ -1,6 +1,6 @@
 # Floorplan of the drawn bias generator
 
-bias_gen is drawn by draw_bias_gen in layout/core.tcl from the kit's Magic generators and measures 359.6 x 334.7 um (120,350 um^2). Devices stand in rows with their gates vertical, and every row lies between two channels of horizontal metal3 tracks, one track a net. Drains and gates are strapped up on metal2 to the channel above and sources and bodies down to the channel below. Inside a transistor the drain fingers are joined by a metal2 bar across the top of the diffusion, the sources by one across its bottom, and the gate contacts by a metal1 bar. A net that appears in more than one channel has a metal4 spine in a field at the right edge of the cell, with a via on each of its tracks. The capacitors use metal4 straps in place of metal2. Every port and the nets GNREP, GPREP, VBDRV, VBGATE, ENREF, VMREF, EPREF, DNR, DPR, SENX and SENY are labelled on their spine, or on their only track.
+bias_gen is drawn by draw_bias_gen in layout/core.tcl from the kit's Magic generators and measures 428.55 x 338.68 um (145,140 um^2) as the script prints it in build/layout/core.log. Devices stand in rows with their gates vertical, and every row lies between two channels of horizontal metal3 tracks, one track a net. Drains and gates are strapped up on metal2 to the channel above and sources and bodies down to the channel below. Inside a transistor the drain fingers are joined by a metal2 bar across the top of the diffusion, the sources by one across its bottom, and the gate contacts by a metal1 bar. A net that appears in more than one channel has a metal4 spine in a field at the right edge of the cell, with a via on each of its tracks. The capacitors use metal4 straps in place of metal2. Every port and the nets GNREP, GPREP, VBDRV, VBGATE, ENREF, VMREF, EPREF, DNR, DPR, SENX and SENY are labelled on their spine, or on their only track.
 
 ## Rows
 
