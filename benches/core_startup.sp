@@ -1,6 +1,10 @@
 gain core with its bias generator alone, start-up from all-zero with a 100 us and a 10 us supply ramp
 .include spice/junctions.spice
 .include spice/wells.spice
+
+* gear, because trapezoidal steps leave the supply and drain currents ringing
+* from step to step by several percent, which a 5 % settling band would read
+.option method=gear
 .param ramp=100u
 
 * OA1's idle output from the whole VCA's operating point at each corner's supply

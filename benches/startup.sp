@@ -1,5 +1,9 @@
 caplog start-up from all-zero with a 100 us and a 10 us supply ramp
 .include spice/caplog.spice
+
+* gear, because trapezoidal steps leave the supply and drain currents ringing
+* from step to step by several percent, which a 5 % settling band would read
+.option method=gear
 .param ramp=100u
 .param trim3=1 trim2=0 trim1=0 trim0=0
 
