@@ -59,16 +59,19 @@ cost:
 
 # each block's shortest bench at the crossings of the ranges; only the spec check
 # runs, because this configuration includes no locked limits for the lock check.
-# The two passive crossings are then run again at 1.98 V for the loop margins of
-# OA1 and the control port and for start-up, which move with the supply.
+# The corners that are not defined by the low supply are then run again at 1.98 V.
+CROSSINGS_HIGH := ss_cold_nominal_rc,ss_cold_low_rc,ff_hot_high_rc
+CROSSINGS_BENCHES := function gainlaw loop_vtoi loop_tia startup loop_ctrl trim
+
 crossings: netlists layout
 	signoff run -j $(CORES) --only spec crossings/caplog_crossings.toml
 	signoff sim -j $(CORES) --out build/signoff/caplog_crossings_1v98 \
-	  --corner ss_cold_low_rc,ff_hot_high_rc --at vdd=1.98 \
-	  crossings/caplog_crossings.toml loop_vtoi loop_ctrl startup \
+	  --corner $(CROSSINGS_HIGH) --at vdd=1.98 \
+	  crossings/caplog_crossings.toml $(CROSSINGS_BENCHES) \
 	  > build/signoff/caplog_crossings_1v98.log 2>&1; status=$$?; \
 	  cat build/signoff/caplog_crossings_1v98.log; test $$status -eq 0
-	@test `grep -c '^row .*, met on the schematic' build/signoff/caplog_crossings_1v98.log` -eq 3 || { echo "not every row is met at 1.98 V"; exit 1; }
+	@grep -q '^row ' build/signoff/caplog_crossings_1v98.log || { echo "no row was judged at 1.98 V"; exit 1; }
+	@! grep '^row ' build/signoff/caplog_crossings_1v98.log | grep -v -e ', met on the schematic' -e ', measured on the schematic: .*(no limit)' || { echo "not every row is met at 1.98 V"; exit 1; }
 
 # slope factor of one core nfet and pfet against current at -40, 27 and 85 C
 slope: build/xschem/gain_core.spice
