@@ -96,3 +96,21 @@ Doubling the standby current and raising R_OUT by half triples I_S times R_OUT, 
 | gn2_t50_us, gp1_t50_us | 24.8, 25.0 | 32.6, 32.7 | 19.3, 19.4 |
 
 At ss_cold the settled shift is the static split of the halves at +20 dB (0.31 dB, 56 nA of output difference), which no lag removes, so the stretch row is missed there by 2.0 mV. Lengthening the sections to 1.65 MOhm (about 10.5 us), tried with the earlier 4.4 and 5 pF Miller capacitors, gave 16.7 mV at ss_cold, but the quiet row, which reads the bias and tap gates 60 to 90 us after a 0.25 V step, then read 0.83 mV against its 1 mV limit, so the 7 us sections were kept. The step back down, from +20 to 0 dB, gives a larger pulse at every corner (printed as down_step_mv, no row); its taps move faster (gn2 t50 of 8.5 us at tt against 24.8 us for the step up). Its cause has not been studied.
+
+## Step to each corner's +20 dB control
+
+The figures above came from a fixed step of VC - VCREF by 0.5 V, which is +19.1 dB at tt but +23.7 dB at ss_cold (47.5 dB/V) and +16.3 dB at ff_hot (32.6 dB/V). The bench now finds the control that gives +20 dB at the corner as the thd bench does (small-signal gain at 0.35 and 0.7 V, interpolation in dB, and a check of the gain there), steps from 0 dB to that control and, in its second run, back down from it. The post refuses a search that ends more than 0.3 dB from 20 dB. Figures from the whole sign-off run in CI at commit aab171f, on the extracted core:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| control for +20 dB (V) | 0.525 | 0.424 | 0.614 |
+| step_mv | 11.16 | 14.64 | 10.74 |
+| settled shift (mV) | 0.89 | 6.78 | -1.34 |
+| settled output difference (nA) | 5.9 | 41.4 | -10.0 |
+| settled split of the halves (dB) | 0.028 | 0.279 | -0.038 |
+| peak output difference (nA) | 74.6 | 89.3 | 80.6 |
+| input share / halves share at the peak (nA) | 62.8 / 11.0 | 62.4 / 26.2 | 66.2 / 13.0 |
+| largest split of the halves (dB) | 0.23 | 0.34 | 0.23 |
+| step back down, down_step_mv | 40.9 | 40.8 | 43.1 |
+
+The stretch row is met at every corner. At ss_cold the step that was 22.1 mV to +23.7 dB is 14.6 mV to +20 dB, and 6.8 mV of it is the settled shift, which is the halves' static split of 0.28 dB at +20 dB times the P input current (41 nA through R_OUT). The pulse itself is mostly the input share, as before. The step back down is now about 41 mV at every corner against 15 to 25 mV in the table above: it starts at the corner's +20 dB control, and the benches that read small-signal results, this one among them, integrate their power-up and transients by gear (benches/settled.spice), where the table above was made with trapezoidal steps. No row covers the step down, and its cause has not been studied further.

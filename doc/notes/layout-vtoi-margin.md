@@ -72,4 +72,4 @@ Runs of `signoff sim` on the extracted core at commit cd9b9a4, with C_D of 4.1 p
 | noise_budget | 1.32 dB | 1.38 dB | 1.05 dB | not run | not run |
 | bandwidth | 0.31 dB | 0.54 dB | 0.20 dB | not run | not run |
 
-The worst vtoi case at the crossing is still control -0.75 V at the negative input peak. pm_tia at the crossing keeps 5 deg over the row with the drawn summing junction (66 fF on SJOUT). pm_bias is set by the P replica loop at every corner, and the element loop (case e) keeps 63.6 deg or more. The full crossings run (`make crossings`) has not been made on this circuit.
+The worst vtoi case at the crossing is still control -0.75 V at the negative input peak. pm_tia at the crossing keeps 5 deg over the row with the drawn summing junction (66 fF on SJOUT). pm_bias is set by the P replica loop at every corner, and the element loop (case e) keeps 63.6 deg or more. The full crossings run, `make crossings` at commit a2e5579 with the start-up path of the bias generator and RCF at 4800 um, gave pm_vtoi 52.3 deg at 1.62 V and 51.4 deg at 1.98 V at ss_cold_low_rc, and pm_tia 50.1 deg at both supplies (doc/crossings.rst).
