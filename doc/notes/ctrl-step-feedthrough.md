@@ -113,4 +113,4 @@ The figures above came from a fixed step of VC - VCREF by 0.5 V, which is +19.1 
 | largest split of the halves (dB) | 0.23 | 0.34 | 0.23 |
 | step back down, down_step_mv | 40.9 | 40.8 | 43.1 |
 
-The stretch row is met at every corner. At ss_cold the step that was 22.1 mV to +23.7 dB is 14.6 mV to +20 dB, and 6.8 mV of it is the settled shift, which is the halves' static split of 0.28 dB at +20 dB times the P input current (41 nA through R_OUT). The pulse itself is mostly the input share, as before. The step back down is now about 41 mV at every corner against 15 to 25 mV in the table above: it starts at the corner's +20 dB control, and the benches that read small-signal results, this one among them, integrate their power-up and transients by gear (benches/settled.spice), where the table above was made with trapezoidal steps. No row covers the step down, and its cause has not been studied further.
+The stretch row is met at every corner. At ss_cold the step that was 22.1 mV to +23.7 dB is 14.6 mV to +20 dB, and 6.8 mV of it is the settled shift, which is the halves' static split of 0.28 dB at +20 dB times the P input current (41 nA through R_OUT). The pulse itself is mostly the input share, as before. The step back down is about 41 mV at every corner. At tt the fixed 0.5 V step gave 36.3 mV on the extracted core at commit cf98e44 (`signoff sim signoff/caplog.toml feedthrough --corner tt`); the step now starts 25 mV higher, and the bench integrates by gear (benches/settled.spice) where it used trapezoidal steps. No row covers the step down, and its cause has not been studied further.
