@@ -108,3 +108,48 @@ With every locked row met on the schematic at the three corners, the netlists, o
      - LVS of gain_core and bias_gen in ``signoff/caplog_core.toml``, whose planted fault pquad_well_at_vdd moves the P pair's well from EP to VDD and is caught by LVS.
 
 The corners were also crossed outside CI (``make crossings``, results in ``doc/crossings.rst``). At ss, -40 C with low capacitors the control port's copier loops had 31 degrees; their Miller capacitors were raised to 9.8 and 8.5 pF (design note *Copier margin at ss, -40 C with low capacitors*). The copier's replicas were matched against the core in a 20-sample run at tt (row halves_mismatch, bench ``halves``).
+
+Review of the drawn core
+------------------------
+
+With the core and its bias generator drawn, DRC-clean, LVS-matched and extracted, and every row of the whole VCA run on the extracted core, one reading pass hunted faults in the layout, the extraction, the new testbenches and the pending list. DR16 to DR20 and DR22 came from it. DR21 (distortion away from 0 dB and supply rejection at high gain) is still open, with its thd_ends row in ``signoff/pending``. The figures below come from the sign-off run in CI at commit aab171f unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR16
+     - blocker
+     - core_startup and startup settled each current against its own final value, so a bias generator that never leaves its zero-current state settled at about 0 us and passed both rows, the only row of the drawn block's configuration among them.
+     - Each post holds the final currents in a band written beside it: for core_startup each drain current between a third and three times its corner's standby current (0.48, 0.44 and 0.54 uA at tt, ss_cold and ff_hot); for startup the supply current within 43 to 140 uA and each core drain current within 0.16 to 1.44 uA, because an unbiased VCA still draws a normal supply current at the cold corners. A current outside its band counts as never settled, so the row gets the whole run after the ramp (1000 us) and fails. A post that exits with an error would be a crash, which signoff does not count as a caught fault. A corner the band does not cover has no figure. Both start-up benches integrate by gear, because trapezoidal steps left the supply current ringing by 5 % from step to step.
+     - ``core_startup`` and ``startup`` at every corner; the planted fault startup_device_left_out (MS1 left out of the schematic and the layout), caught by core_startup at tt and ss_cold. At ff_hot the extracted core starts without MS1 from its own leakage, which stays listed in ``signoff/pending``.
+   * - DR17
+     - major
+     - Magic extracts the wells' area capacitance as wiring, and the well junction cards beside the extracted cells added it again, about 0.24 pF at EN and 0.35 pF at EP.
+     - The junction cards scale cj and cjsw by a parameter of each drawn cell's view: 1 in a file on the schematic view's list, 0 in the extracted netlist, written by ``scripts/layout/fold.tcl``. Leakage stays in both views (design note *Well junctions beside the extracted cells*).
+     - Every row of ``signoff/caplog.toml`` on the extracted core; ``make crossings``.
+   * - DR18
+     - major
+     - The crossings had been run on the schematic only, and pm_vtoi at ss, -40 C, low passives missed on the extracted core (43.6 deg), with pm_tia there and start-up at fast, 85 C, high passives not run on the drawn circuit.
+     - A 4.1 pF MIM capacitor across R_D gives OA1's loop phase lead at the low-end crossover. ``make crossings`` now runs every bench at 1.98 V as well, at the three crossings that the low supply does not define. At commit a2e5579 every row is met at both supplies: pm_vtoi 52.3 and 51.4 deg and pm_tia 50.1 deg at ss_cold_low_rc, start-up at most 254.9 us.
+     - ``make crossings``, ``doc/crossings.rst``.
+   * - DR19
+     - major
+     - The feedthrough bench stepped the control by a fixed 0.5 V, which is +19.1 dB at tt, +23.7 dB at ss_cold and +16.3 dB at ff_hot.
+     - The step ends at the control that gives +20 dB at the corner, found as the thd bench finds it and checked within 0.3 dB, and the step back down starts there. The stretch row is met at every corner: 11.2, 14.6 and 10.7 mV, of which 0.9, 6.8 and -1.3 mV is the settled shift from the halves' static split.
+     - ``feedthrough`` at every corner; design note *Control-step feedthrough*.
+   * - DR20
+     - major
+     - The I_CELL gate filter had been shortened (RCF 2400 to 1500 um) to pass core_startup at ss_cold, at 0.04 dB of noise_budget, and OA1's larger Miller capacitors, which had mended the crossing, were taken back for noise_budget.
+     - While the reference comes up, the start-up path shorts RCF (MS3, with a timer of MS4, MS5, CS1 and an inverter), so NFC follows NF, and it lets go once NF has settled. RCF is now set by noise alone at 4800 um. core_startup is 110, 158 and 82 us and startup 117, 298 and 67 us at tt, ss_cold and ff_hot, and noise_budget 1.24, 1.30 and 1.01 dB. OA1's margin comes from the capacitor across R_D (DR18), which leaves its loop gain in the audio band as it was.
+     - ``core_startup``, ``startup``, ``noise`` at every corner; ``loop_vtoi`` at the crossings; design notes *Core start-up held back by the I_CELL gate filter* and *OA1's loop margin on the extracted core*.
+   * - DR22
+     - major
+     - Two orders of the same extraction gave small-signal figures apart by up to 10 dB (supply rejection at +19 dB), and the tight gear power-up that was added against scattered ac solutions made most of CI's time.
+     - Every small-signal bench sets ``pivrel=1`` and integrates its power-up by gear at the default tolerances (``benches/settled.spice``). The scatter came from ngspice keeping each junction diode's conductance of the last power-up step in the ac analysis, not from pivoting, and the tight tolerance made it worse. On two capacitor orders at ss_cold, gain_law agrees to 1e-6 dB and the bandwidth to 0.0002 dB, while pm_vtoi still moved by 0.56 deg on one extraction; with every junction card's capacitance at zero both orders agree exactly. The residue stays in ``signoff/pending``. The whole CI run fell from 306 to 105 CPU minutes (``doc/cost.rst``).
+     - ``loop_vtoi``, ``bandwidth`` and ``gainlaw`` on two orders of the extraction, outside CI; design note *AC solutions after a transient operating point*.
