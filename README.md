@@ -16,7 +16,7 @@ Caplog is an exponential-gain audio VCA for the compander loop of a wireless-mic
 
 ## Results
 
-The figures below come from one `signoff run -j 7 signoff/caplog.toml` at commit ba8ef18 at its three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low resistors and capacitors). In that run gain_core and bias_gen are simulated from their extracted layouts (Magic, wiring capacitance, fingers folded; doc/layout.rst) with their well junctions beside them, and ota_ab, ctrl_port and trim_dac from their schematics. signoff words these rows "on the schematic" because three leaf cells have no layout. The worst corner is the one that sets the row. The verdict was SIGNOFF OPEN, with the rows listed in signoff/pending still open, and the run caught the planted fault swapped_n_gates. No figure comes from the model yet.
+The figures below come from one clean-clone run of `.ci/run` at commit aab171f, which ran `signoff run signoff/caplog.toml` and `signoff run signoff/caplog_core.toml` at their three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low resistors and capacitors). In that run gain_core and bias_gen are simulated from their extracted layouts (Magic, wiring capacitance, fingers folded; doc/layout.rst) with the leakage of their well junctions beside them, and ota_ab, ctrl_port and trim_dac from their schematics. signoff words these rows "on the schematic" because three leaf cells have no layout. The worst corner is the one that sets the row. The verdict was SIGNOFF OPEN, with the rows listed in signoff/pending still open, and the run caught the planted fault swapped_n_gates. No figure comes from the model yet.
 
 | Row | Limit | tt | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -28,31 +28,33 @@ The figures below come from one `signoff run -j 7 signoff/caplog.toml` at commit
 | slope | printed | 38.2 dB/V | 32.6 to 47.5 dB/V | extracted core | `gainlaw` |
 | slope_tc | printed | -2849 ppm/K | -3954 to -2564 ppm/K | extracted core | `gainlaw` |
 | halves (project row) | at most 0.5 dB | 0.087 dB | 0.384 dB (ss_cold) | extracted core | `gainlaw` |
-| halves_mismatch (project row) | at most 0.5 dB | 0.028 to 0.306 dB over 20 samples | tt only | extracted core | `halves` |
+| halves_mismatch (project row) | at most 0.5 dB | 0.012 to 0.257 dB over 20 samples | tt only | extracted core | `halves` |
 | thd | at most 0.3 % | 0.057 % | 0.068 % (ss_cold) | extracted core | `thd` |
 | thd_ends (project row) | at most 1 % | 4.91 %, missed | 5.72 % (ss_cold), missed | extracted core | `thd` |
-| thd_trimmed | at most 0.5 % | 0.097 %, worst of 20 samples | tt only | extracted core | `trim` |
-| thd_untrimmed | printed | 0.050 to 0.279 % over 20 samples | tt only | extracted core | `trim` |
+| thd_trimmed | at most 0.5 % | 0.088 %, worst of 20 samples | tt only | extracted core | `trim` |
+| thd_untrimmed | printed | 0.053 to 0.316 % over 20 samples | tt only | extracted core | `trim` |
 | trim_code (project, printed) | printed | 0 to 10 over 20 samples | tt only | extracted core | `trim` |
-| symmetry_mid (project, printed) | printed | -2.16 to 2.72 mV over 20 samples | tt only | extracted core | `trim` |
-| symmetry_trimmed (project, printed) | printed | -0.63 to 0.72 mV over 20 samples | tt only | extracted core | `trim` |
-| noise | at most 50 uVrms | 29.4 uVrms | 29.8 uVrms (ss_cold) | extracted core | `noise` |
-| noise_budget | within 1.5 dB | 1.32 dB | 1.39 dB (ss_cold) | extracted core | `noise` |
-| noise_typ (stretch) | at most 35 uVrms | 29.4 uVrms | tt only | extracted core | `noise` |
-| bandwidth | at most 1 dB | 0.34 dB | 0.54 dB (ss_cold) | extracted core | `bandwidth` |
+| symmetry_mid (project, printed) | printed | -2.17 to 3.13 mV over 20 samples | tt only | extracted core | `trim` |
+| symmetry_trimmed (project, printed) | printed | -0.58 to 0.71 mV over 20 samples | tt only | extracted core | `trim` |
+| noise | at most 50 uVrms | 29.2 uVrms | 29.5 uVrms (ss_cold) | extracted core | `noise` |
+| noise_budget | within 1.5 dB | 1.24 dB | 1.30 dB (ss_cold) | extracted core | `noise` |
+| noise_typ (stretch) | at most 35 uVrms | 29.2 uVrms | tt only | extracted core | `noise` |
+| bandwidth | at most 1 dB | 0.31 dB | 0.54 dB (ss_cold) | extracted core | `bandwidth` |
 | headroom | at least 1.2 Vpp at 1.62 V | 1.52 Vpp | 1.52 Vpp (ff_hot) | extracted core | `headroom` |
 | power | at most 250 uW | 149.7 uW | tt only | extracted core | `power` |
-| pm_vtoi | at least 45 deg | 49.0 deg | 47.8 deg (ff_hot) | extracted core | `loop_vtoi` |
-| pm_tia | at least 45 deg | 55.5 deg | 51.4 deg (ff_hot) | extracted core | `loop_tia` |
-| pm_bias | at least 45 deg | 56.5 deg | 55.8 deg (ff_hot) | extracted core | `loop_bias` |
+| pm_vtoi | at least 45 deg | 57.5 deg | 54.5 deg (ff_hot) | extracted core | `loop_vtoi` |
+| pm_tia | at least 45 deg | 55.5 deg | 51.3 deg (ff_hot) | extracted core | `loop_tia` |
+| pm_bias | at least 45 deg | 54.5 deg | 52.5 deg (ff_hot) | extracted core | `loop_bias` |
 | pm_ctrl | at least 45 deg | 57.9 deg | 57.2 deg (ff_hot) | extracted core | `loop_ctrl` |
-| startup | at most 500 us | 208 us | 296 us (ss_cold) | extracted core | `startup` |
-| quiet (project row) | at most 1 mV | 0.027 mV | 0.167 mV (ss_cold) | extracted core | `quiet` |
-| feedthrough (stretch) | at most 20 mV | 9.9 mV | 22.1 mV (ss_cold), missed | extracted core | `feedthrough` |
+| startup | at most 500 us | 117 us | 298 us (ss_cold) | extracted core | `startup` |
+| quiet (project row) | at most 1 mV | 0.027 mV | 0.166 mV (ss_cold) | extracted core | `quiet` |
+| feedthrough (stretch) | at most 20 mV | 11.2 mV | 14.6 mV (ss_cold) | extracted core | `feedthrough` |
 | model | within 0.3 dB | no model yet, open |  |  |  |
-| core_startup | at most 500 us | 318 us | 407 us (ss_cold) | extracted core alone | `core_startup` of signoff/caplog_core.toml |
+| core_startup | at most 500 us | 110 us | 158 us (ss_cold) | extracted core alone | `core_startup` of signoff/caplog_core.toml |
 
-The drawn core's own configuration, `signoff run signoff/caplog_core.toml` at commit bbacd6d, gave SIGNOFF PASS: zero DRC errors and an LVS match for gain_core and bias_gen, the core_startup row above, and its planted layout fault pquad_well_at_vdd caught by LVS. The rows that are still open, with their reasons, are listed in signoff/pending, which CI prints. The crossings of the ranges (slow and cold or fast and hot at 1.62 V, and passives against transistors) are run outside CI by `make crossings`. Their full run was on the schematic, before the core was drawn. On the extracted core only loop_vtoi was run again there, and pm_vtoi at ss, 1.62 V, -40 C with low resistors and capacitors is missed (43.6 deg against 45), which signoff/pending lists. The figures and the runs that made them are in doc/crossings.rst.
+The drawn core's own configuration, signoff/caplog_core.toml, gave SIGNOFF PASS in the same run: zero DRC errors and an LVS match for gain_core and bias_gen, the core_startup row above, and both of its planted faults caught. The layout fault pquad_well_at_vdd is caught by LVS. The fault startup_device_left_out, which leaves the bias generator's start-up device out of the schematic and the layout, is caught by core_startup at tt and ss_cold; at ff_hot the extracted core starts without it from its own leakage, which signoff/pending lists. The start-up posts judge settling only when the final currents lie in their standby bands, so a bias generator that never starts fails its row. The rows that are still open, with their reasons, are listed in signoff/pending, which CI prints. The run took 14.7 minutes on 8 cores and 105 CPU minutes of simulation; doc/cost.rst gives each bench's time per corner.
+
+The crossings of the ranges (slow and cold or fast and hot at 1.62 V, passives against transistors, and the same at 1.98 V) are run outside CI by `make crossings`. Its run at commit a2e5579, on the drawn core, met every row at both supplies, and doc/crossings.rst gives the figures.
 
 ## Pins
 
@@ -70,10 +72,10 @@ The drawn core's own configuration, `signoff run signoff/caplog_core.toml` at co
 
 The flow needs the SKY130 PDK under `PDK_ROOT` (default /opt/pdk), ngspice, xschem, Magic, netgen, KLayout, tclsh and `signoff`, the sign-off command that judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
-    make typical    # builds the netlists and runs every bench of the whole VCA at the typical corner
+    make typical    # builds the netlists and the layout and runs every bench of the whole VCA at the typical corner, over all cores
     make test       # the measurement library's tests
 
-Other targets: `make layout` draws gain_core and bias_gen with Magic and extracts them (doc/layout.rst); `make signoff` runs the whole sign-off; `make crossings` runs each block's shortest bench at the crossings of the ranges, and the passive crossings again at 1.98 V, outside CI (doc/crossings.rst); `make slope` sweeps the slope factor of the core devices at -40, 27 and 85 C; `make density` sweeps the current ratio of core-type pairs for a fixed gate step against current, width and temperature; and `make oppoint` writes doc/operating_point.rst.
+Other targets: `make layout` draws gain_core and bias_gen with Magic and extracts them (doc/layout.rst); `make signoff` runs the whole sign-off; `make crossings` runs each block's shortest bench at the crossings of the ranges at 1.62 and 1.98 V, outside CI (doc/crossings.rst); `make cost` writes doc/cost.rst from the logs of a whole sign-off run; `make slope` sweeps the slope factor of the core devices at -40, 27 and 85 C; `make density` sweeps the current ratio of core-type pairs for a fixed gate step against current, width and temperature; and `make oppoint` writes doc/operating_point.rst.
 
 ## Layout of the repository
 
@@ -87,4 +89,4 @@ Other targets: `make layout` draws gain_core and bias_gen with Magic and extract
 | signoff | the sign-off configurations of the whole VCA and of the drawn core, their locked limits and the pending list |
 | crossings | the configuration of the crossings of the ranges, run by `make crossings` outside CI |
 | tests | tests of the measurement library on synthetic inputs, and the planted faults |
-| doc | design review, layout, operating points, crossings and design notes |
+| doc | design review, layout, operating points, crossings, simulation time and design notes |
