@@ -41,4 +41,4 @@ Wiring capacitance from `signoff extract`, summed over every other node:
 | GP1 | 116.8 | EP 74.5, GP2 22.3, SJINP 13.0, VSS 4.5, SJOUTP 1.9 |
 | GP2 | 116.6 | EP 74.5, GP1 22.3, SJOUTP 12.7, VSS 5.4, SJINP 1.7 |
 
-Note that EN to VDD (240.3 fF), EP to VSS (347.9 fF) and VDD to VSS (268.9 fF) are the wells' area capacitance, which Magic extracts as wiring although it extracts no junction diodes. A level above that adds the junction cards of these wells to the extracted core counts that capacitance twice.
+Note that EN to VDD (240.3 fF), EP to VSS (347.9 fF) and VDD to VSS (268.9 fF) are the wells' area capacitance, which Magic extracts as wiring although it extracts no junction diodes. The junction cards beside the extracted core therefore keep only their leakage (design note *Well junctions beside the extracted cells*).
