@@ -2,6 +2,7 @@ caplog control feedthrough, 0 to +20 dB and back with no input
 .include spice/caplog.spice
 .include benches/fixture.spice
 .include benches/settled.spice
+.include benches/plus20.spice
 vsupply vdd 0 {vdd}
 vground vss 0 0
 xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss sjin sjin sjout sjout sjinn sjinp sjoutn sjoutp caplog_open
@@ -15,30 +16,6 @@ vsense_outp sjout sjoutp 0
 .control
 set num_threads=1
 save v(vin) v(vout) v(vc) v(xdut.gn2) v(xdut.gp1) v(xdut.gnb) v(xdut.gpb) i(vsense_inn) i(vsense_inp) i(vsense_outn) i(vsense_outp)
-* small-signal gain either side of +20 dB
-alterparam vin_ac=1
-alterparam vcontrol=0.35
-reset
-ac lin 1 1k 1k
-let gain = db(mag(v(vout)/v(vin)))
-set gain_near = "$&gain"
-alterparam vcontrol=0.7
-reset
-ac lin 1 1k 1k
-let gain = db(mag(v(vout)/v(vin)))
-set gain_far = "$&gain"
-
-* control for +20 dB by interpolation in dB, then checked
-let control_plus = 0.35 + 0.35*(20 - ($gain_near))/(($gain_far) - ($gain_near))
-set control_plus = "$&control_plus"
-echo "control_plus20_v = $control_plus"
-alterparam vcontrol=$control_plus
-reset
-ac lin 1 1k 1k
-let gain = db(mag(v(vout)/v(vin)))
-echo "gain_plus20_db = $&gain"
-alterparam vin_ac=0
-
 * 0 to +20 dB
 alterparam vcontrol=0
 alterparam control_step=$control_plus

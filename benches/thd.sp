@@ -2,6 +2,7 @@ caplog distortion, 1 kHz at 0 dB with 0.5 Vpp out, at +20 dB with 0.5 Vpp out an
 .include spice/caplog.spice
 .include benches/fixture.spice
 .include benches/settled.spice
+.include benches/plus20.spice
 vsupply vdd 0 {vdd}
 vground vss 0 0
 xdut vin vout vmid vc vcref trim3 trim2 trim1 trim0 vdd vss caplog
@@ -16,7 +17,7 @@ reset
 tran 1u 6m 0 1u
 write thd.raw v(vin) v(vout)
 
-* small-signal gain either side of both ends
+* small-signal gain either side of -20 dB; +20 dB comes from benches/plus20.spice
 alterparam vin_peak=0
 alterparam vin_ac=1
 alterparam vcontrol=-0.7
@@ -29,34 +30,16 @@ reset
 ac lin 1 1k 1k
 let gain = db(mag(v(vout)/v(vin)))
 set gain_minus_near = "$&gain"
-alterparam vcontrol=0.35
-reset
-ac lin 1 1k 1k
-let gain = db(mag(v(vout)/v(vin)))
-set gain_plus_near = "$&gain"
-alterparam vcontrol=0.7
-reset
-ac lin 1 1k 1k
-let gain = db(mag(v(vout)/v(vin)))
-set gain_plus_far = "$&gain"
 
-* control for -20 and +20 dB by interpolation in dB, then checked
+* control for -20 dB by interpolation in dB, then checked
 let control_minus = -0.7 + 0.35*(-20 - ($gain_minus_far))/(($gain_minus_near) - ($gain_minus_far))
-let control_plus = 0.35 + 0.35*(20 - ($gain_plus_near))/(($gain_plus_far) - ($gain_plus_near))
 set control_minus = "$&control_minus"
-set control_plus = "$&control_plus"
 echo "control_minus20_v = $control_minus"
-echo "control_plus20_v = $control_plus"
 alterparam vcontrol=$control_minus
 reset
 ac lin 1 1k 1k
 let gain = db(mag(v(vout)/v(vin)))
 echo "gain_minus20_db = $&gain"
-alterparam vcontrol=$control_plus
-reset
-ac lin 1 1k 1k
-let gain = db(mag(v(vout)/v(vin)))
-echo "gain_plus20_db = $&gain"
 
 * +20 dB with 0.05 Vpp in, so 0.5 Vpp out
 alterparam vin_ac=0

@@ -99,7 +99,7 @@ At ss_cold the settled shift is the static split of the halves at +20 dB (0.31 d
 
 ## Step to each corner's +20 dB control
 
-The figures above came from a fixed step of VC - VCREF by 0.5 V, which is +19.1 dB at tt but +23.7 dB at ss_cold (47.5 dB/V) and +16.3 dB at ff_hot (32.6 dB/V). The bench now finds the control that gives +20 dB at the corner as the thd bench does (small-signal gain at 0.35 and 0.7 V, interpolation in dB, and a check of the gain there), steps from 0 dB to that control and, in its second run, back down from it. The post refuses a search that ends more than 0.3 dB from 20 dB. Figures from the whole sign-off run in CI at commit aab171f, on the extracted core:
+The figures above came from a fixed step of VC - VCREF by 0.5 V, which is +19.1 dB at tt but +23.7 dB at ss_cold (47.5 dB/V) and +16.3 dB at ff_hot (32.6 dB/V). The bench now finds the control that gives +20 dB at the corner by the search that the thd bench also uses (benches/plus20.spice: small-signal gain at 0.35 and 0.7 V, interpolation in dB, and a check of the gain there), steps from 0 dB to that control and, in its second run, back down from it. The post refuses a search that ends more than 0.3 dB from 20 dB. Figures from the whole sign-off run in CI at commit aab171f, on the extracted core:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
