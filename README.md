@@ -41,7 +41,7 @@ The figures below come from one clean-clone run of `.ci/run` at commit aab171f, 
 | noise_typ (stretch) | at most 35 uVrms | 29.2 uVrms | tt only | extracted core | `noise` |
 | bandwidth | at most 1 dB | 0.31 dB | 0.54 dB (ss_cold) | extracted core | `bandwidth` |
 | headroom | at least 1.2 Vpp at 1.62 V | 1.52 Vpp | 1.52 Vpp (ff_hot) | extracted core | `headroom` |
-| power | at most 250 uW | 149.7 uW | tt only | extracted core | `power` |
+| power | at most 250 uW | 149.7 uW, idle at 0 dB (VC = VCREF) | tt only | extracted core | `power` |
 | pm_vtoi | at least 45 deg | 57.5 deg | 54.5 deg (ff_hot) | extracted core | `loop_vtoi` |
 | pm_tia | at least 45 deg | 55.5 deg | 51.3 deg (ff_hot) | extracted core | `loop_tia` |
 | pm_bias | at least 45 deg | 54.5 deg | 52.5 deg (ff_hot) | extracted core | `loop_bias` |
@@ -51,6 +51,8 @@ The figures below come from one clean-clone run of `.ci/run` at commit aab171f, 
 | feedthrough (stretch) | at most 20 mV | 11.2 mV | 14.6 mV (ss_cold) | extracted core | `feedthrough` |
 | model | within 0.3 dB | no model yet, open |  |  |  |
 | core_startup | at most 500 us | 110 us | 158 us (ss_cold) | extracted core alone | `core_startup` of signoff/caplog_core.toml |
+
+The idle supply power rises away from 0 dB and is highest at the ends of the control range. The power row is measured at 0 dB only.
 
 The drawn core's own configuration, signoff/caplog_core.toml, gave SIGNOFF PASS in the same run: zero DRC errors and an LVS match for gain_core and bias_gen, the core_startup row above, and both of its planted faults caught. The layout fault pquad_well_at_vdd is caught by LVS. The fault startup_device_left_out, which leaves the bias generator's start-up device out of the schematic and the layout, is caught by core_startup at tt and ss_cold; at ff_hot the extracted core starts without it from its own leakage, which signoff/pending lists. The start-up posts judge settling only when the final currents lie in their standby bands, so a bias generator that never starts fails its row. The rows that are still open, with their reasons, are listed in signoff/pending, which CI prints. The run took 14.7 minutes on 8 cores and 105 CPU minutes of simulation; doc/cost.rst gives each bench's time per corner.
 
